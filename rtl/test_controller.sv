@@ -2,66 +2,8 @@
 
 `timescale 1ns / 1ns
 
-// Serial protocol
-//
-// TDI is sampled on rising CLK edges, MSB first. The controller hunts for
-// the 16-bit key (KEY below) in a sliding window, so a free-running TCK with
-// TDI held low never enters test mode, and a wrong key leaves it hunting. The
-// 8 bits after the key are one command, decoded on its last rising edge.
-// After every command the controller hunts for the key again, so each
-// command is preceded by its own key.
-//
-// Command byte
-//
-// | Bit | Name  | Action on the command's last rising edge                    |
-// |-----|-------|-------------------------------------------------------------|
-// | 7   | READ  | 1: shift the count out, keep every enable, ignore bits 6..0 |
-// | 6   | COUNT | 1: clear the counter and count TCK cycles until PG          |
-// | 5   | DRV   | chain drive enable                                          |
-// | 4   | BUF   | test buffer enable                                          |
-// | 3   | MUX   | test mux enable                                             |
-// | 2   | SEL1  | mux select, SEL1 SEL0: 00 VOUT, 01 VREF, 10 PTAP, 11 GATE   |
-// | 1   | SEL0  |                                                             |
-// | 0   | -     | ignored, write 0                                            |
-//
-// Examples: 8'h60 drive on and count, 8'h78 drive, buffer and mux on VOUT
-// and count, 8'h18 buffer and mux on VOUT with the drive off, 8'h80 read,
-// 8'h00 all off.
-//
-// Count
-//
-// The counter clears on the COUNT command's last rising edge and advances on
-// every later rising edge until the two-flop synchroniser of PGS reads high.
-// It saturates at 16'hFFFF. The read value is the raw count less the
-// synchroniser latency (SYNC_CYCLES), so it equals the number of TCK rising
-// edges after the command's last edge up to PG rising at the PG pad, within
-// one cycle. A saturated count reads 16'hFFFF.
-//
-// Read-out
-//
-// After a READ command the count goes out on TDO, MSB first, on the next 16
-// falling CLK edges with TDOE high. The tester samples each bit on the
-// following rising edge. TDOE falls on the 17th falling edge, and the
-// controller ignores TDI until then.
-//
-// Pins
-//
-// ngspice's d_cosim takes one input and one output vector, and its first
-// connection lands on the vector's MSB.
-//
-// | Vector      | Bit | Signal | Pad side               |
-// |-------------|-----|--------|------------------------|
-// | pins_in     | 3   | rstn   | RSTN, power-on reset   |
-// | pins_in     | 2   | clk    | CLK, buffered TCK      |
-// | pins_in     | 1   | tdi    | TDI, buffered TDIO     |
-// | pins_in     | 0   | pgs    | PGS, PG on VDD12       |
-// | pins_out    | 6   | drv    | C_DRV                  |
-// | pins_out    | 5   | buf_en | C_BUF                  |
-// | pins_out    | 4   | mux_en | C_MUX                  |
-// | pins_out    | 3   | sel0   | C_SEL0                 |
-// | pins_out    | 2   | sel1   | C_SEL1                 |
-// | pins_out    | 1   | tdo    | C_TDO                  |
-// | pins_out    | 0   | tdoe   | C_TDOE                 |
+// d_cosim lands its first connection on a vector's MSB, so the pins are
+// packed as {rstn, clk, tdi, pgs} and {drv, buf_en, mux_en, sel0, sel1, tdo, tdoe}.
 
 module test_controller #(
     parameter logic [15:0] KEY = 16'hA5C3

@@ -95,6 +95,9 @@ Power VDD12 and VDD33, wait for the power-on reset (released near 0.77 V of VDD1
 | 4 | BUF | Enable the test buffer |
 | 3 | MUX | Enable the test mux |
 | 2, 1 | SEL1, SEL0 | Mux select: 00 VOUT, 01 VREF, 10 PTAP, 11 GATE |
+| 0 | | Ignored, write 0 |
+
+The controller hunts for the key in a sliding window, so a free-running TCK with TDIO low never enters test mode, and a wrong key leaves it hunting. A read command keeps every enable as it was. The count is the number of TCK rising edges after the count command's last edge up to PG rising at the PG pad, within one cycle, because the controller subtracts the two cycles of its PG synchroniser. During a read, TDIO carries the count MSB first on the next 16 falling edges, and you sample each bit on the following rising edge. The controller releases TDIO on the 17th falling edge and ignores TDIO until then.
 
 For example, 0x78 turns on the drive, buffer and mux on VOUT and starts the count, and 0x80 reads the count. To read the chain's output resistance, load VOUT at two points between 0.5 and 1.1 V and read ATEST at each.
 
