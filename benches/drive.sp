@@ -12,13 +12,9 @@ ren ENS EN 1k
 
 xdrive CLK EN VDD12 VDD33 RFIN 0 testdrive
 
-* RFIN without the inductor: pad, ESD pair, chain input and trim bank at code 15
-* The cap_cmim stands in for tank_trim at code 15 (0.30 pF), the chain input (0.20 pF)
-* and the pad (0.10 pF). With the real tank_trim and chain here the run stalls at
-* slow_cold on a timestep too small, a few ns after the first drive edge.
-xrfpad RFIN 0 cap_cmim w=20u l=20u
-xrfesdp VOUT RFIN 0 diodevdd_2kv
-xrfesdn VOUT RFIN 0 diodevss_2kv
+* RFIN without the inductor: tank_trim at code 15 and the chain into 1 nF at 1.0 V
+xtank RFIN VOUT VOUT VOUT VOUT VOUT 0 tank_trim
+xchain RFIN VOUT 0 chain
 vout VOUT 0 1.0
 
 .control
