@@ -37,3 +37,12 @@ def test_truncated_raw_fails():
 def test_garbled_raw_fails():
     with pytest.raises(ValueError, match="not an ASCII raw file"):
         raw.last_point("vout = 1.0\n")
+
+
+def test_last_current_known_answer():
+    assert raw.last_current(RAW, "vhold") == pytest.approx(-2e-9)
+
+
+def test_missing_current_fails():
+    with pytest.raises(ValueError, match="no branch current of vdraw"):
+        raw.last_current(RAW, "vdraw")

@@ -8,13 +8,17 @@ ROOT = Path(__file__).resolve().parent.parent
 CHAIN_STAGES = 16
 CHAIN_NODES = [f"xdut.xchain.n{index}" for index in range(1, CHAIN_STAGES)]
 CORE_NODES = [f"xchain.n{index}" for index in range(1, CHAIN_STAGES)]
+# blocks supplied from VOUT alone, with no RF node
+DRAW_BLOCKS = ("xpgood", "xclamp", "xmux", "xbuf", "xio")
+DRAW_SOURCE = {True: "v.xdut.vdraw", False: "vdraw"}
 
 
 def normal_top_level(signoff):
     """The top level for normal mode, with $ROOT resolved and the controller's outputs at VSS.
 
     The controller is unpowered in normal mode, so its outputs sit at VSS. Leaving d_cosim out also keeps it from
-    quadrupling the run time of an RF transient.
+    quadrupling the run time of an RF transient. The blocks on VOUT alone take their supply through vdraw, so that a
+    run can read their draw.
     """
     path = Path(signoff["SIGNOFF_DIR"]) / "vetrel_normal.sp"
     if not path.exists():
@@ -26,6 +30,10 @@ def normal_top_level(signoff):
             if words and words[0].lower() == "xlogic":
                 outputs = [word for word in words[1:-1] if word.upper().startswith("C_")]
                 lines += [f"rlogic{index} {node} VSS 1k" for index, node in enumerate(outputs)]
+            elif words and words[0].lower() in DRAW_BLOCKS:
+                lines.append(" ".join("VOUT_DRAW" if word == "VOUT" else word for word in words))
+            elif words and words[0].lower() == ".ends":
+                lines += ["vdraw VOUT VOUT_DRAW 0", line]
             else:
                 lines.append(line)
         spare = path.with_suffix(f".{os.getpid()}.{id(lines)}")
@@ -51,9 +59,32 @@ def circuit(signoff, straps, with_test, vout_node="vout"):
                 "cpg pg 0 2p"], CHAIN_NODES
     return [f"xtank rfin {vout_node} {' '.join(straps)} 0 tank_trim",
             f"xchain rfin {vout_node} 0 chain",
-            f"xpgood {vout_node} vref ctap ptap pg 0 pgood",
-            f"xclamp {vout_node} vref ctap gate 0 clamp",
+            f"vdraw {vout_node} vout_draw 0",
+            "xpgood vout_draw vref ctap ptap pg 0 pgood",
+            "xclamp vout_draw vref ctap gate 0 clamp",
             "cpg pg 0 2p"], CORE_NODES
+
+
+def rf_part(straps, with_test, vout_node="vout"):
+    """The blocks with an RF node, for runs with VOUT held.
+
+    With VOUT held by the bench, the blocks on VOUT alone see no RF, so their draw is taken from the quiescent run and
+    they are left out. In normal mode testio holds the test drive's rails and inputs at VSS.
+    """
+    lines = [f"xtank rfin {vout_node} {' '.join(straps)} 0 tank_trim", f"xchain rfin {vout_node} 0 chain"]
+    if with_test:
+        lines.append("xdrive 0 0 0 0 rfin 0 testdrive")
+    return lines, CORE_NODES
+
+
+def rf_state(state):
+    """The quiescent levels of the RF part's own nodes, named as in rf_part."""
+    kept = {}
+    for node, volts in state.items():
+        bare = node[len("xdut."):] if node.startswith("xdut.") else node
+        if bare == "rfin" or bare.startswith(("xtank.", "xdrive.")):
+            kept[bare] = volts
+    return kept
 
 
 def trim_sweep(signoff, folder, with_test=True, vout=1.0):
@@ -96,10 +127,19 @@ def quiescent(signoff, folder, name, code, vout, with_test=True):
     lines += [f"vhold vout 0 pwl(0 0 {QUIESCENT_RAMP:g} {vout})", f".tran 1u {QUIESCENT_END:g} 0 20u",
               ".control", "run", "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
     ngspice.run("\n".join(lines) + "\n", folder, name)
-    state = raw.last_point((Path(folder) / f"{name}.raw").read_text())
+    state = raw.last_point(quiescent_raw(folder, name))
     if abs(state.get("vout", -1.0) - vout) > 1e-3:
         raise ngspice.SimulationError(f"{name}: VOUT ended at {state.get('vout')} V, not {vout} V")
     return state
+
+
+def quiescent_raw(folder, name):
+    return (Path(folder) / f"{name}.raw").read_text()
+
+
+def quiescent_draw(folder, name, with_test):
+    """Current that the blocks on VOUT alone draw at the end of a quiescent run."""
+    return raw.last_current(quiescent_raw(folder, name), DRAW_SOURCE[with_test])
 
 
 ANTENNA_NODES = ("ant", "lin", "lmid")
@@ -118,10 +158,15 @@ def preset_line(state, presets, skip=ANTENNA_NODES):
 
 
 def held(signoff, dbm, code, with_test=True, vout=1.0, folder=None):
-    """Transient deck maker for settle.settle: RF on, VOUT held, every node preset from the quiescent state."""
-    body, nodes = circuit(signoff, straps(code), with_test)
-    state = quiescent(signoff, folder or signoff["SIGNOFF_DIR"], f"quiescent_{'full' if with_test else 'core'}_{vout:g}",
-                      code, vout, with_test)
+    """Transient deck maker for settle.settle, and the draw of the blocks left out.
+
+    RF is on and VOUT held, and the RF part is preset from the quiescent state of the whole circuit.
+    """
+    body, nodes = rf_part(straps(code), with_test)
+    folder = folder or signoff["SIGNOFF_DIR"]
+    name = f"quiescent_{'full' if with_test else 'core'}_{vout:g}"
+    state = rf_state(quiescent(signoff, folder, name, code, vout, with_test))
+    draw = quiescent_draw(folder, name, with_test)
 
     def make(presets, cycles):
         lines = head(f"held VOUT at {dbm} dBm, code {code}", signoff)
@@ -132,7 +177,7 @@ def held(signoff, dbm, code, with_test=True, vout=1.0, folder=None):
         lines += [".end"]
         return "\n".join(lines) + "\n"
 
-    return make, nodes
+    return make, nodes, draw
 
 
 def temperature():

@@ -1,8 +1,8 @@
 """Reading ngspice's ASCII raw files."""
 
 
-def last_point(text):
-    """Node voltages at the last time point of an ASCII raw file, keyed by node name."""
+def last_values(text):
+    """Name, kind and value of every variable at the last time point of an ASCII raw file."""
     lines = text.splitlines()
     try:
         count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
@@ -16,10 +16,23 @@ def last_point(text):
         raise ValueError(f"raw file holds {len(body)} value lines for {count} variables")
     last = body[-count:]
     numbers = [float(last[0].split()[-1])] + [float(line.split()[-1]) for line in last[1:]]
+    return [(name, kind, value) for (_, name, kind), value in zip(variables, numbers)]
+
+
+def last_point(text):
+    """Node voltages at the last time point of an ASCII raw file, keyed by node name."""
     found = {}
-    for (_, name, kind), value in zip(variables, numbers):
+    for name, kind, value in last_values(text):
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         if kind == "voltage" and "#" not in name:
             found[name] = value
     return found
+
+
+def last_current(text, source):
+    """Branch current of one voltage source at the last time point; a missing source fails."""
+    for name, kind, value in last_values(text):
+        if kind == "current" and name.lower() in (f"{source}#branch", f"i({source})"):
+            return value
+    raise ValueError(f"no branch current of {source} in the raw file")

@@ -12,8 +12,8 @@ TARGET = 1e-9
 
 def point(signoff, folder, dbm, code, with_test):
     name = f"{'full' if with_test else 'core'}_{-dbm:g}dbm"
-    result = sensitivity.net_current(signoff, Path(folder) / name, dbm, code, with_test, name)
-    return result.current
+    net, _ = sensitivity.net_current(signoff, Path(folder) / name, dbm, code, with_test, name)
+    return net
 
 
 def main():
@@ -22,7 +22,7 @@ def main():
     codes = {with_test: sensitivity.choose_code(signoff, Path(folder) / ("full" if with_test else "core"), with_test)
              for with_test in (True, False)}
     jobs = [(dbm, with_test) for with_test in (True, False) for dbm in GRID_DBM]
-    workers = max(1, min(len(jobs), int(os.environ.get("VETREL_WORKERS", os.cpu_count() or 1))))
+    workers = max(1, min(len(jobs), int(os.environ.get("VETREL_WORKERS", 2))))
     print(f"sens_search: {len(jobs)} settled runs on {workers} workers", flush=True)
     with ThreadPoolExecutor(workers) as pool:
         currents = list(pool.map(lambda job: point(signoff, folder, job[0], codes[job[1]], job[1]), jobs))

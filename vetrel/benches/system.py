@@ -12,10 +12,10 @@ LOAD_OHMS = 1e9
 
 def estimate_current(signoff, folder, code):
     """One unsettled held run at 0.95 V: enough to size the scaled capacitor."""
-    make, nodes = decks.held(signoff, INPUT_DBM, code, vout=0.95, folder=folder)
+    make, nodes, draw = decks.held(signoff, INPUT_DBM, code, vout=0.95, folder=folder)
     presets = {node: 0.95 * index / (len(nodes) + 1) for index, node in enumerate(nodes, 1)}
     values = ngspice.run(make(presets, 250), folder, "estimate", ["iout"])
-    return values["iout"]
+    return values["iout"] - draw
 
 
 def storage_farads(current, seconds):

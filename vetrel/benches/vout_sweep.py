@@ -1,4 +1,5 @@
 """Net current over the cold-start range of VOUT, trim straps on VOUT as on the board."""
+import dataclasses
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,10 +13,10 @@ STEPS = [round(0.1 * step, 1) for step in range(1, 11)]
 
 def point(signoff, folder, code, vout):
     name = f"vout_{vout:.1f}"
-    make, nodes = decks.held(signoff, INPUT_DBM, code, vout=vout, folder=Path(folder) / name)
+    make, nodes, draw = decks.held(signoff, INPUT_DBM, code, vout=vout, folder=Path(folder) / name)
     result = settle.settle(make, nodes, vout, Path(folder) / name, name, decks.temperature(),
                            log=lambda text: print(text, flush=True))
-    return result
+    return dataclasses.replace(result, current=result.current - draw)
 
 
 def main():
