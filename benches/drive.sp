@@ -12,6 +12,11 @@ ren ENS EN 1k
 
 xdrive CLK EN VDD12 VDD33 RFIN 0 testdrive
 
+* trapezoidal integration
+* At ff 70 C with wcs passives the top stage's p-well forward-biases into the held VOUT on every
+* drive edge, and gear stopped there on 'timestep too small'.
+.option method=trap
+
 * RFIN without the inductor: tank_trim at code 15 and the chain into 1 nF at 1.0 V
 xtank RFIN VOUT VOUT VOUT VOUT VOUT 0 tank_trim
 xchain RFIN VOUT 0 chain

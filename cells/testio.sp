@@ -23,10 +23,10 @@ xesd_tdio_up VDD12 TDIO VSS diodevdd_2kv
 xesd_tdio_dn VDD12 TDIO VSS diodevss_2kv
 
 * power-on detector
-* The divider holds k = 0.55 of VDD12 on a long-L NMOS against a resistor
+* The divider holds k = 0.57 of VDD12 on a long-L NMOS against a resistor
 * load. At this overdrive the NMOS threshold and mobility drifts nearly
-* cancel, and the trip moves only 0.74 to 0.81 V over the corners.
-xpor_r1 VDD12 por_x VSS rhigh w=1u l=331u
+* cancel, and the trip moves only 0.68 to 0.81 V over the corners.
+xpor_r1 VDD12 por_x VSS rhigh w=1u l=300u
 xpor_r2 por_x VSS VSS rhigh w=1u l=404u
 xpor_rl VDD12 por_d VSS rhigh w=1u l=368u
 xpor_n por_d por_x VSS VSS sg13_lv_nmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
