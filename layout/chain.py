@@ -1,0 +1,181 @@
+# Rectifier chain layout
+
+import os
+
+import pya
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal2": (10, 0), "psd": (14, 0),
+    "via1": (19, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
+    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "metal1_text": (8, 25), "metal2_text": (10, 25), "metal3_text": (30, 25), "metal4_text": (50, 25), "metal5_text": (67, 25),
+}
+VIAS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4"), "via4": ("metal4", "metal5")}
+
+PITCH = 17.0          # column pitch, one odd and one even stage a column
+COLUMNS = 8
+BOTTOM_ROW_Y = -10.2  # origin of the rotated even stages, their caps on the VSS strip
+RING_INNER = (-3.0, -34.2, 138.5, 24.0)
+RING_WIDTH = 1.0
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(cell, name, x, y, pad=0.3):
+    """One 0.19 um via at (x, y) with square pads on the metals either side."""
+    box(cell, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal in VIAS[name]:
+        box(cell, metal, x - pad, y - pad, x + pad, y + pad)
+
+
+def stack(cell, x, y, first="via1", last="via4"):
+    names = list(VIAS)
+    for name in names[names.index(first):names.index(last) + 1]:
+        via(cell, name, x, y)
+
+
+def label(cell, name, text, x, y):
+    cell.shapes(layer[name]).insert(pya.DText(text, x, y))
+
+
+def pcell(name, **parameters):
+    cell = layout.create_cell(name, "SG13_dev", parameters)
+    if cell is None:
+        raise SystemExit(f"chain.py: the kit's PCell library gave no {name}; set KLAYOUT_PATH to the kit's klayout folder")
+    return cell
+
+
+# kit devices, one PCell at a time
+nmos = pcell("nmos", w="8u", l="0.35u", ng="2")
+isolbox = pcell("isolbox", w="7.4u", l="5.7u", cont_ring="O")
+cmim = pcell("cmim", w="12.9u", l="12.9u")
+
+# one stage: the coupling cap, and above it the device in its own isolated p-well
+stage = layout.create_cell("stage")
+stage.insert(pya.DCellInstArray(cmim.cell_index(), pya.DTrans(0, 0)))
+stage.insert(pya.DCellInstArray(isolbox.cell_index(), pya.DTrans(1.05, 15.6)))
+stage.insert(pya.DCellInstArray(nmos.cell_index(), pya.DTrans(1.67, 16.22)))
+
+# gate head on both fingers, tied to the outer (source) strips
+box(stage, "gatpoly", 2.01, 20.40, 3.09, 20.70)
+for x in (2.105, 2.835):
+    box(stage, "cont", x, 20.47, x + 0.16, 20.63)
+box(stage, "metal1", 1.74, 20.42, 3.94, 20.68)
+box(stage, "metal1", 1.74, 20.17, 1.90, 20.47)
+box(stage, "metal1", 3.20, 20.17, 3.36, 20.47)
+
+# anode out on Metal2 to the left edge
+via(stage, "via1", 1.885, 20.55, pad=0.15)
+box(stage, "metal2", -0.6, 20.40, 2.03, 20.70)
+
+# cathode: drain strip to Metal2, over to the cap's top plate
+box(stage, "metal1", 2.44, 16.35, 2.66, 16.75)
+via(stage, "via1", 2.55, 16.55, pad=0.15)
+box(stage, "metal2", 2.40, 16.40, 7.80, 16.70)
+stack(stage, 7.5, 16.55, "via2", "via4")
+box(stage, "metal5", 6.9, 14.8, 8.1, 16.9)
+box(stage, "topvia1", 7.29, 15.0, 7.71, 15.42)
+box(stage, "topmetal1", 6.5, 12.0, 8.5, 15.9)
+
+# deep n-well ring up to the VOUT strip on Metal4
+via(stage, "via1", 2.5, 21.44)
+stack(stage, 2.5, 21.44, "via2", "via3")
+
+# p-well tie beside the device, joined to the gate head
+tie = layout.create_cell("pwell_tie")
+box(tie, "activ", 3.67, 16.22, 3.97, 20.22)
+box(tie, "psd", 3.64, 16.19, 4.00, 20.25)
+for step in range(11):
+    y = 16.32 + 0.34 * step
+    box(tie, "cont", 3.74, y, 3.90, y + 0.16)
+box(tie, "metal1", 3.70, 16.27, 3.94, 20.68)
+
+# sixteen stages: odd ones on top with caps on RFIN, even ones turned 180 degrees with caps on VSS
+chain = layout.create_cell("chain")
+for column in range(COLUMNS):
+    x = column * PITCH
+    top = pya.DTrans(x, 0)
+    bottom = pya.DTrans(pya.DTrans.R180, x + 12.9, BOTTOM_ROW_Y)
+    for place in (top, bottom):
+        chain.insert(pya.DCellInstArray(stage.cell_index(), place))
+        chain.insert(pya.DCellInstArray(tie.cell_index(), place))
+
+# RFIN and VSS strips between the rows, short and wide
+right = (COLUMNS - 1) * PITCH + 13.5
+box(chain, "metal5", RING_INNER[0] - RING_WIDTH, -4.6, right, -0.6)
+box(chain, "metal5", RING_INNER[0] - RING_WIDTH, -9.6, RING_INNER[2] + RING_WIDTH, -5.6)
+
+# grounded guard ring around the chain
+left, bottom_edge, right_edge, top_edge = RING_INNER
+outer = pya.DBox(left - RING_WIDTH, bottom_edge - RING_WIDTH, right_edge + RING_WIDTH, top_edge + RING_WIDTH)
+ring = pya.Region(outer.to_itype(layout.dbu)) - pya.Region(pya.DBox(*RING_INNER).to_itype(layout.dbu))
+chain.shapes(layer["activ"]).insert(ring)
+chain.shapes(layer["metal1"]).insert(ring)
+chain.shapes(layer["psd"]).insert(ring.sized(30))
+middle = RING_WIDTH / 2
+for x1, y1, x2, y2 in ((left - middle, bottom_edge, left - middle, top_edge), (right_edge + middle, bottom_edge, right_edge + middle, top_edge)):
+    y = y1
+    while y + 0.16 <= y2:
+        box(chain, "cont", x1 - 0.08, y, x1 + 0.08, y + 0.16)
+        y += 0.36
+for y in (bottom_edge - middle, top_edge + middle):
+    x = left
+    while x + 0.16 <= right_edge:
+        box(chain, "cont", x, y - 0.08, x + 0.16, y + 0.08)
+        x += 0.36
+
+# VSS strip down to the ring at both ends
+for x in (left - middle, right_edge + middle):
+    for y in (-9.0, -7.6, -6.2):
+        stack(chain, x, y)
+
+# first anode on VSS
+box(chain, "metal2", left - RING_WIDTH + 0.1, 20.40, -0.5, 20.70)
+via(chain, "via1", left - middle, 20.55, pad=0.15)
+
+# inter-stage nodes: each crosses between the rows in the gap right of its column
+for column in range(COLUMNS):
+    x = column * PITCH
+    odd = 2 * column + 1
+
+    # top cathode down to the bottom anode, on Metal3
+    box(chain, "metal3", x + 7.2, 16.40, x + 15.35, 16.70)
+    box(chain, "metal3", x + 15.05, -30.90, x + 15.35, 16.70)
+    box(chain, "metal3", x + 13.0, -30.90, x + 15.35, -30.60)
+    via(chain, "via2", x + 13.3, -30.75)
+    label(chain, "metal3_text", f"n{odd}", x + 15.2, 5.0)
+
+    if column == COLUMNS - 1:
+        break
+
+    # bottom cathode up to the next top anode, on Metal2
+    box(chain, "metal3", x + 5.1, -26.90, x + 14.35, -26.60)
+    via(chain, "via2", x + 14.2, -26.75)
+    box(chain, "metal2", x + 14.05, -27.05, x + 14.35, 20.70)
+    box(chain, "metal2", x + 14.05, 20.40, x + PITCH - 0.5, 20.70)
+    label(chain, "metal2_text", f"n{odd + 1}", x + 14.2, 5.0)
+
+# last cathode and every deep n-well on VOUT, on Metal4
+last = (COLUMNS - 1) * PITCH
+box(chain, "metal3", last + 5.25, -31.94, last + 5.55, -26.60)
+via(chain, "via3", last + 5.4, -31.64)
+box(chain, "metal4", -1.0, 21.14, last + 17.0, 21.74)
+box(chain, "metal4", -1.0, -31.94, last + 17.0, -31.34)
+box(chain, "metal4", last + 16.0, -31.94, last + 17.0, 21.74)
+
+# ports
+label(chain, "metal5_text", "RFIN", left - middle, -2.6)
+label(chain, "metal4_text", "VOUT", last + 16.5, 10.0)
+label(chain, "metal1_text", "VSS", left - middle, 10.0)
+
+path = globals().get("out") or os.environ.get("CHAIN_GDS", "build/layout/chain.gds")
+os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+layout.write(path)
+print(f"chain.py: wrote {path}")
