@@ -3,7 +3,10 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/vetrel.toml
 
-.PHONY: all setup test signoff check sweep-vout clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: all setup test layout layout-png signoff check sweep-vout clean
 
 all: rtl
 
@@ -15,13 +18,23 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Draw the chain and extract it with its isolated wells (Magic has no isolbox)
+layout:
+	$(KLAYOUT) -r layout/chain.py -rd out=build/layout/chain.gds
+	$(LAYOUT_PYTHON) layout/extract.py build/layout/chain.gds build/pex/chain.spice
+
+# Picture of the drawn chain, committed
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py -rd gds=build/layout/chain.gds -rd out=doc/chain_layout.png
+
 # Run the whole sign-off and show what stays open
-signoff: all
+signoff: all layout
+	signoff run signoff/chain.toml 2>&1 | tee build/signoff_chain.log
 	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.log
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-check: all test signoff
+check: all layout test signoff
 
 # Recorded, not in CI: net current over the cold-start VOUT range
 sweep-vout: all

@@ -12,10 +12,11 @@ LAYERS = {
 }
 VIAS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4"), "via4": ("metal4", "metal5")}
 
-PITCH = 17.0          # column pitch, one odd and one even stage a column
+PITCH = 15.0       # column pitch, one odd and one even stage a column
 COLUMNS = 8
-BOTTOM_ROW_Y = -10.2  # origin of the rotated even stages, their caps on the VSS strip
-RING_INNER = (-3.0, -34.2, 138.5, 24.0)
+TOP_SHIFT = -7.8   # puts each odd cathode over the next anode below it
+TOP_Y = 45.9       # mirror line of the odd row, 2 um of channel between the rows' isolation rings
+RING_INNER = (-10.5, -3.6, 120.5, 52.5)
 RING_WIDTH = 1.0
 
 layout = pya.Layout()
@@ -97,20 +98,14 @@ for step in range(11):
     box(tie, "cont", 3.74, y, 3.90, y + 0.16)
 box(tie, "metal1", 3.70, 16.27, 3.94, 20.68)
 
-# sixteen stages: odd ones on top with caps on RFIN, even ones turned 180 degrees with caps on VSS
+# sixteen stages: odd ones mirrored on top with caps on RFIN, even ones below with caps on VSS, devices facing
 chain = layout.create_cell("chain")
 for column in range(COLUMNS):
     x = column * PITCH
-    top = pya.DTrans(x, 0)
-    bottom = pya.DTrans(pya.DTrans.R180, x + 12.9, BOTTOM_ROW_Y)
-    for place in (top, bottom):
+    places = {2 * column + 1: pya.DTrans(pya.DTrans.M0, x + TOP_SHIFT, TOP_Y), 2 * column + 2: pya.DTrans(x, 0)}
+    for number, place in places.items():
         chain.insert(pya.DCellInstArray(stage.cell_index(), place))
         chain.insert(pya.DCellInstArray(tie.cell_index(), place))
-
-# RFIN and VSS strips between the rows, short and wide
-right = (COLUMNS - 1) * PITCH + 13.5
-box(chain, "metal5", RING_INNER[0] - RING_WIDTH, -4.6, right, -0.6)
-box(chain, "metal5", RING_INNER[0] - RING_WIDTH, -9.6, RING_INNER[2] + RING_WIDTH, -5.6)
 
 # grounded guard ring around the chain
 left, bottom_edge, right_edge, top_edge = RING_INNER
@@ -120,10 +115,10 @@ chain.shapes(layer["activ"]).insert(ring)
 chain.shapes(layer["metal1"]).insert(ring)
 chain.shapes(layer["psd"]).insert(ring.sized(30))
 middle = RING_WIDTH / 2
-for x1, y1, x2, y2 in ((left - middle, bottom_edge, left - middle, top_edge), (right_edge + middle, bottom_edge, right_edge + middle, top_edge)):
-    y = y1
-    while y + 0.16 <= y2:
-        box(chain, "cont", x1 - 0.08, y, x1 + 0.08, y + 0.16)
+for x in (left - middle, right_edge + middle):
+    y = bottom_edge
+    while y + 0.16 <= top_edge:
+        box(chain, "cont", x - 0.08, y, x + 0.08, y + 0.16)
         y += 0.36
 for y in (bottom_edge - middle, top_edge + middle):
     x = left
@@ -131,48 +126,44 @@ for y in (bottom_edge - middle, top_edge + middle):
         box(chain, "cont", x, y - 0.08, x + 0.16, y + 0.08)
         x += 0.36
 
-# VSS strip down to the ring at both ends
-for x in (left - middle, right_edge + middle):
-    for y in (-9.0, -7.6, -6.2):
-        stack(chain, x, y)
+# RFIN along the top caps, short and wide; VSS along the bottom caps, on the ring
+last = (COLUMNS - 1) * PITCH
+box(chain, "metal5", left - RING_WIDTH, TOP_Y + 0.6, last + TOP_SHIFT + 13.5, TOP_Y + 4.6)
+box(chain, "metal5", left - RING_WIDTH, -4.6, right_edge + RING_WIDTH, -0.6)
+x = left - middle
+while x <= right_edge + middle:
+    stack(chain, x, bottom_edge - middle)
+    x += 5.0
 
 # first anode on VSS
-box(chain, "metal2", left - RING_WIDTH + 0.1, 20.40, -0.5, 20.70)
-via(chain, "via1", left - middle, 20.55, pad=0.15)
+box(chain, "metal2", left - RING_WIDTH + 0.1, TOP_Y - 20.70, TOP_SHIFT, TOP_Y - 20.40)
+via(chain, "via1", left - middle, TOP_Y - 20.55, pad=0.15)
 
-# inter-stage nodes: each crosses between the rows in the gap right of its column
+# inter-stage nodes, each straight across the channel between the rows
 for column in range(COLUMNS):
     x = column * PITCH
     odd = 2 * column + 1
 
-    # top cathode down to the bottom anode, on Metal3
-    box(chain, "metal3", x + 7.2, 16.40, x + 15.35, 16.70)
-    box(chain, "metal3", x + 15.05, -30.90, x + 15.35, 16.70)
-    box(chain, "metal3", x + 13.0, -30.90, x + 15.35, -30.60)
-    via(chain, "via2", x + 13.3, -30.75)
-    label(chain, "metal3_text", f"n{odd}", x + 15.2, 5.0)
+    # odd cathode down to the even anode
+    box(chain, "metal3", x - 0.45, 20.55, x - 0.15, TOP_Y - 16.55)
+    via(chain, "via2", x - 0.3, 20.55)
+    label(chain, "metal3_text", f"n{odd}", x - 0.3, 23.0)
 
-    if column == COLUMNS - 1:
-        break
+    # even cathode up to the next odd anode, the last one to VOUT
+    if column < COLUMNS - 1:
+        box(chain, "metal3", x + 7.35, 16.55, x + 7.65, TOP_Y - 20.55)
+        via(chain, "via2", x + 7.5, TOP_Y - 20.55)
+        label(chain, "metal3_text", f"n{odd + 1}", x + 7.5, 23.0)
+    else:
+        box(chain, "metal3", x + 7.35, 16.55, x + 7.65, 22.95)
+        via(chain, "via3", x + 7.5, 22.95)
 
-    # bottom cathode up to the next top anode, on Metal2
-    box(chain, "metal3", x + 5.1, -26.90, x + 14.35, -26.60)
-    via(chain, "via2", x + 14.2, -26.75)
-    box(chain, "metal2", x + 14.05, -27.05, x + 14.35, 20.70)
-    box(chain, "metal2", x + 14.05, 20.40, x + PITCH - 0.5, 20.70)
-    label(chain, "metal2_text", f"n{odd + 1}", x + 14.2, 5.0)
-
-# last cathode and every deep n-well on VOUT, on Metal4
-last = (COLUMNS - 1) * PITCH
-box(chain, "metal3", last + 5.25, -31.94, last + 5.55, -26.60)
-via(chain, "via3", last + 5.4, -31.64)
-box(chain, "metal4", -1.0, 21.14, last + 17.0, 21.74)
-box(chain, "metal4", -1.0, -31.94, last + 17.0, -31.34)
-box(chain, "metal4", last + 16.0, -31.94, last + 17.0, 21.74)
+# every deep n-well on VOUT, one Metal4 strip along the channel
+box(chain, "metal4", TOP_SHIFT - 0.6, 21.14, last + 8.0, TOP_Y - 21.14)
 
 # ports
-label(chain, "metal5_text", "RFIN", left - middle, -2.6)
-label(chain, "metal4_text", "VOUT", last + 16.5, 10.0)
+label(chain, "metal5_text", "RFIN", left - middle, TOP_Y + 2.6)
+label(chain, "metal4_text", "VOUT", last + 7.5, 22.95)
 label(chain, "metal1_text", "VSS", left - middle, 10.0)
 
 path = globals().get("out") or os.environ.get("CHAIN_GDS", "build/layout/chain.gds")
