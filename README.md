@@ -114,7 +114,9 @@ make setup
 make check
 ```
 
-`make check` builds the controller for d_cosim, runs the Python tests, and runs `signoff run signoff/vetrel.toml` whole. CI runs the same through `bash .ci/run`.
+`make check` builds the controller for d_cosim, draws and extracts the chain, runs the Python tests, and runs `signoff run` whole on `signoff/chain.toml` and `signoff/vetrel.toml`. CI runs the same through `bash .ci/run`.
+
+`make layout` draws the rectifier chain into `build/layout/chain.gds` and extracts it into `build/pex/chain.spice`, which every bench that uses `chain` simulates. `make layout-png` redraws `doc/chain_layout.png`. The chain has its own configuration, `signoff/chain.toml`, for DRC, the extraction and its input capacitance (`doc/notes/chain-layout.md`).
 
 While designing, run one bench at one corner, for example `signoff sim signoff/vetrel.toml powergood --corner tt`. `make sweep-vout` runs the recorded cold-start sweep of the net current against VOUT, which is too long for CI, and writes `doc/records/vout_sweep.txt`.
 
@@ -123,6 +125,7 @@ While designing, run one bench at one corner, for example `signoff sim signoff/v
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, and the top level `vetrel.sp` |
+| `layout/` | The chain's klayout.db drawing script, its extraction and its picture |
 | `benches/` | Plain ngspice decks for single blocks |
 | `vetrel/` | Python: settled RF runs, trim choice, sensitivity search, whole-circuit benches |
 | `rtl/` | The test controller in SystemVerilog |
