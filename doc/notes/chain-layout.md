@@ -50,6 +50,18 @@ The first floorplan put the devices on the outer edges, so every node crossed bo
 
 The row stays open at 294.6 fF. Of the 66 fF over the schematic, 22.9 fF is RFIN to VSS, mostly the eight Metal5 bottom plates over the substrate and the RFIN strip. Each odd node adds about 5.4 fF (2.0 fF to VSS, 1.7 fF to VOUT and 1.8 fF to the even nodes beside it). The tank sees the extra capacitance as about six trim codes (11 fF each) below the schematic's choice, which leaves little room at slow_cold, where the trim already sat near code 0 (`doc/notes/tank-trim-range.md`). The remedy lies in the tank's fixed capacitor (74 fF), which can give up about 60 fF now that the chain's wiring is known.
 
+## Effect on the whole circuit
+
+With the extracted chain, the tank bench reads 616.7 fF at RFIN with code 0 and 691.3 fF with code 8 at tt, against 550.5 fF and 625.1 fF on the schematic (`signoff sim signoff/vetrel.toml tank --corner tt`, with and without `--schematic`). The sensitivity row still holds at every corner, but the trim search now ends at or near the bottom of its range.
+
+| `signoff sim signoff/vetrel.toml sensitivity --corner C` | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Net current at VOUT = 1.0 V, -18 dBm (nA), extracted chain | 506.8 | 63.0 | 1495.6 |
+| Trim code chosen | 0 | 0 | 2 |
+| The same on the schematic, from the README's CI run (nA) | 607.3 | 110.0 | 1634 |
+
+`sens_search` and the other whole-circuit benches were not run on the extracted chain.
+
 ## Which chain a bench simulates
 
 A command bench that names `chain_stage` and `chain` in `cell` gets both in `$SIGNOFF_NETLIST`. On the schematic, the chain's files bring a second copy of `chain_stage` after the listed one, and ngspice keeps the first and prints "redefinition of .subckt chain_stage, ignored". Both copies come from the same file, so nothing changed. The extracted chain is flat, so it brings no copy of `chain_stage` and the warning is gone.
