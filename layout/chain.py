@@ -53,18 +53,19 @@ def pcell(name, **parameters):
     return cell
 
 
-# kit devices, one PCell at a time
+# make the kit devices, one PCell at a time
+# The isolbox is the smallest that keeps nBuLay 1.24 um around the device and its tie (nmosi.b).
 nmos = pcell("nmos", w="8u", l="0.35u", ng="2")
 isolbox = pcell("isolbox", w="7.4u", l="5.7u", cont_ring="O")
 cmim = pcell("cmim", w="12.9u", l="12.9u")
 
-# one stage: the coupling cap, and above it the device in its own isolated p-well
+# build one stage: the coupling cap, and beside it the device in its own isolated p-well
 stage = layout.create_cell("stage")
 stage.insert(pya.DCellInstArray(cmim.cell_index(), pya.DTrans(0, 0)))
 stage.insert(pya.DCellInstArray(isolbox.cell_index(), pya.DTrans(1.05, 15.6)))
 stage.insert(pya.DCellInstArray(nmos.cell_index(), pya.DTrans(1.67, 16.22)))
 
-# gate head on both fingers, tied to the outer (source) strips
+# join both gates in one head, tied to the outer (source) strips
 box(stage, "gatpoly", 2.01, 20.40, 3.09, 20.70)
 for x in (2.105, 2.835):
     box(stage, "cont", x, 20.47, x + 0.16, 20.63)
@@ -72,11 +73,11 @@ box(stage, "metal1", 1.74, 20.42, 3.94, 20.68)
 box(stage, "metal1", 1.74, 20.17, 1.90, 20.47)
 box(stage, "metal1", 3.20, 20.17, 3.36, 20.47)
 
-# anode out on Metal2 to the left edge
+# bring the anode out on Metal2 to the left edge
 via(stage, "via1", 1.885, 20.55, pad=0.15)
 box(stage, "metal2", -0.6, 20.40, 2.03, 20.70)
 
-# cathode: drain strip to Metal2, over to the cap's top plate
+# take the cathode from the drain strip over to the cap's top plate
 box(stage, "metal1", 2.44, 16.35, 2.66, 16.75)
 via(stage, "via1", 2.55, 16.55, pad=0.15)
 box(stage, "metal2", 2.40, 16.40, 7.80, 16.70)
@@ -85,11 +86,11 @@ box(stage, "metal5", 6.9, 14.8, 8.1, 16.9)
 box(stage, "topvia1", 7.29, 15.0, 7.71, 15.42)
 box(stage, "topmetal1", 6.5, 12.0, 8.5, 15.9)
 
-# deep n-well ring up to the VOUT strip on Metal4
+# lift the deep n-well ring to the VOUT strip on Metal4
 via(stage, "via1", 2.5, 21.44)
 stack(stage, 2.5, 21.44, "via2", "via3")
 
-# p-well tie beside the device, joined to the gate head
+# tie the p-well beside the device, joined to the gate head
 tie = layout.create_cell("pwell_tie")
 box(tie, "activ", 3.67, 16.22, 3.97, 20.22)
 box(tie, "psd", 3.64, 16.19, 4.00, 20.25)
@@ -98,7 +99,7 @@ for step in range(11):
     box(tie, "cont", 3.74, y, 3.90, y + 0.16)
 box(tie, "metal1", 3.70, 16.27, 3.94, 20.68)
 
-# sixteen stages: odd ones mirrored on top with caps on RFIN, even ones below with caps on VSS, devices facing
+# place sixteen stages: odd ones mirrored on top with caps on RFIN, even ones below with caps on VSS, devices facing
 chain = layout.create_cell("chain")
 for column in range(COLUMNS):
     x = column * PITCH
@@ -107,7 +108,7 @@ for column in range(COLUMNS):
         chain.insert(pya.DCellInstArray(stage.cell_index(), place))
         chain.insert(pya.DCellInstArray(tie.cell_index(), place))
 
-# grounded guard ring around the chain
+# surround the chain with a grounded guard ring
 left, bottom_edge, right_edge, top_edge = RING_INNER
 outer = pya.DBox(left - RING_WIDTH, bottom_edge - RING_WIDTH, right_edge + RING_WIDTH, top_edge + RING_WIDTH)
 ring = pya.Region(outer.to_itype(layout.dbu)) - pya.Region(pya.DBox(*RING_INNER).to_itype(layout.dbu))
@@ -126,7 +127,7 @@ for y in (bottom_edge - middle, top_edge + middle):
         box(chain, "cont", x, y - 0.08, x + 0.16, y + 0.08)
         x += 0.36
 
-# RFIN along the top caps, short and wide; VSS along the bottom caps, on the ring
+# run RFIN short and wide along the top caps, and VSS along the bottom caps over the ring
 last = (COLUMNS - 1) * PITCH
 box(chain, "metal5", left - RING_WIDTH, TOP_Y + 0.6, last + TOP_SHIFT + 13.5, TOP_Y + 4.6)
 box(chain, "metal5", left - RING_WIDTH, -4.6, right_edge + RING_WIDTH, -0.6)
@@ -135,21 +136,21 @@ while x <= right_edge + middle:
     stack(chain, x, bottom_edge - middle)
     x += 5.0
 
-# first anode on VSS
+# tie the first anode to VSS
 box(chain, "metal2", left - RING_WIDTH + 0.1, TOP_Y - 20.70, TOP_SHIFT, TOP_Y - 20.40)
 via(chain, "via1", left - middle, TOP_Y - 20.55, pad=0.15)
 
-# inter-stage nodes, each straight across the channel between the rows
+# join the stages, each node straight across the channel between the rows
 for column in range(COLUMNS):
     x = column * PITCH
     odd = 2 * column + 1
 
-    # odd cathode down to the even anode
+    # take the odd cathode down to the even anode
     box(chain, "metal3", x - 0.45, 20.55, x - 0.15, TOP_Y - 16.55)
     via(chain, "via2", x - 0.3, 20.55)
     label(chain, "metal3_text", f"n{odd}", x - 0.3, 23.0)
 
-    # even cathode up to the next odd anode, the last one to VOUT
+    # take the even cathode up to the next odd anode, the last one to VOUT
     if column < COLUMNS - 1:
         box(chain, "metal3", x + 7.35, 16.55, x + 7.65, TOP_Y - 20.55)
         via(chain, "via2", x + 7.5, TOP_Y - 20.55)
@@ -158,14 +159,15 @@ for column in range(COLUMNS):
         box(chain, "metal3", x + 7.35, 16.55, x + 7.65, 22.95)
         via(chain, "via3", x + 7.5, 22.95)
 
-# every deep n-well on VOUT, one Metal4 strip along the channel
+# tie every deep n-well to VOUT with one Metal4 strip along the channel
 box(chain, "metal4", TOP_SHIFT - 0.6, 21.14, last + 8.0, TOP_Y - 21.14)
 
-# ports
+# label the ports
 label(chain, "metal5_text", "RFIN", left - middle, TOP_Y + 2.6)
 label(chain, "metal4_text", "VOUT", last + 7.5, 22.95)
 label(chain, "metal1_text", "VSS", left - middle, 10.0)
 
+# write the GDS
 path = globals().get("out") or os.environ.get("CHAIN_GDS", "build/layout/chain.gds")
 os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
 layout.write(path)

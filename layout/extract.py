@@ -29,7 +29,7 @@ def fail(message):
     sys.exit(1)
 
 
-# flatten, because Magic sees a device only where its layers share a cell
+# flatten the layout, because Magic sees a device only where its layers share a cell
 layout = db.Layout()
 layout.read(args.gds)
 top = layout.cell(args.top)
@@ -38,7 +38,7 @@ if top is None:
 top.flatten(True)
 layout.write(str(work / "flat.gds"))
 
-# devices and wiring capacitance from Magic
+# take the devices and wiring capacitance from Magic
 print("extract.py: Magic extraction")
 script = work / "extract.tcl"
 script.write_text(f"crashbackups stop\ndrc off\ngds read flat.gds\nload {args.top}\nselect top cell\nexpand\n"
@@ -51,7 +51,8 @@ if "EXTRACTED" not in run.stdout or not (work / "magic.spice").exists():
     fail(f"Magic stopped early; see {work / 'magic.log'}")
 elements = [line.split(" $")[0] for line in (work / "magic.spice").read_text().splitlines() if re.match(r"[XCRxcr]\S* ", line)]
 
-# well nets traced in KLayout, since Magic has no isolbox
+# trace the well nets in KLayout, since Magic has no isolbox
+# Join nBuLay to its NWell ring here, because the kit's KLayout deck leaves it on a net of its own.
 print("extract.py: tracing the isolated wells")
 trace = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
@@ -97,6 +98,7 @@ for layer in (*layers.values(), *metals, *cuts):
 trace.extract_netlist()
 
 
+# A well that reaches no label keeps a name of its own, so a missing tie shows as an open in the match.
 def net_at(layer, shape, where):
     net = trace.probe_net(layer, shape.bbox().center()) if shape else None
     if net is None:
@@ -104,7 +106,7 @@ def net_at(layer, shape, where):
     return net.name or f"well_{shape.bbox().center().x}_{shape.bbox().center().y}"
 
 
-# one isolbox a drawn isolation ring, sized by its outline
+# add one isolbox for each drawn isolation ring, sized by its outline
 wells = []
 pwells, buried = layers["pwell"], nbulay
 marks = db.Region(top.begin_shapes_rec(layout.layer(*ISOLBOX_MARK)))
@@ -119,7 +121,7 @@ for index, mark in enumerate(marks.each_merged()):
 if not wells:
     fail("the layout holds no isolbox")
 
-# ports, then check that every well net is a node of Magic's netlist
+# check the ports and that every well net is a node of Magic's netlist
 nodes = {node for line in elements for node in line.split()[1:3]} | {node for line in elements if line[0] in "Xx" for node in line.split()[1:5]}
 for line in wells:
     for node in line.split()[1:4]:
@@ -129,6 +131,7 @@ missing = [port for port in PORTS if port not in nodes]
 if missing:
     fail(f"the ports {' '.join(missing)} carry no label that Magic found")
 
+# write the cell with the wells added
 Path(args.netlist).write_text("\n".join([f"* {args.top}: Magic's devices and wiring capacitance, isolboxes traced from the drawing",
                                          f".subckt {args.top} {' '.join(PORTS)}", *elements, *wells, f".ends {args.top}", ""]))
 SCALE = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
