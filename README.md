@@ -45,7 +45,7 @@ All figures below come from the CI run `bash .ci/run` in a fresh clone of the co
 | Whole circuit, normal mode, PG rise (V) | 0.92 to 1.08 | no value | | | open |
 | Whole circuit, test mode, count and output resistance | 2 cycles, 5% | no value | | | open |
 
-A blank cell means that the corner is inside the range that the Status column reports, or that the row is judged at tt only. `signoff/pending` lists every open row with its reason, and `doc/notes/` explains each design failure met so far.
+A blank cell means that the corner is inside the range that the Status column reports, or that the row is judged at tt only. The chain has been drawn since that run, and `doc/notes/chain-layout.md` gives its figures on the extraction. `signoff/pending` lists every open row with its reason, and `doc/notes/` explains each design failure met so far.
 
 
 ## Blocks
