@@ -31,7 +31,7 @@ Signoff's `lvs` check can't judge this cell. Its netlist reader knows no isolbox
 
 ## Isolbox size
 
-The first layout used the schematic's isolbox of 7 um by 5 um and failed DRC with 96 nmosi.b and 192 nmosi.c errors (`signoff run signoff/chain.toml --only drc,lvs`). The nBuLay must enclose every active area in the isolated p-well by 1.24 um, and the NWell ring must keep 0.39 um from it. That leaves 1.72 um by 3.72 um inside a 5 um by 7 um ring, which is less than the device's 1.76 um by 4.0 um of diffusion alone. The isolbox is now 5.7 um by 7.4 um in `cells/chain_stage.sp`, the smallest that holds the device, its gate contacts and the tie. The device and capacitor sizes are unchanged. The larger p-well raises the schematic chain's input capacitance from 217.0 fF to 228.4 fF at tt (`signoff sim signoff/chain.toml chain_cin --corner tt --schematic`, before and after the change).
+The first layout used the schematic's isolbox of 7 um by 5 um and failed DRC with 96 nmosi.b and 192 nmosi.c errors (`signoff run signoff/chain.toml --only drc,lvs`). The nBuLay must enclose every active area in the isolated p-well by 1.24 um, and the NWell ring must keep 0.39 um from it. That leaves 1.72 um by 3.72 um inside a 5 um by 7 um ring, which is less than the device's 1.76 um by 4.0 um of diffusion alone. The isolbox is now 5.7 um by 7.4 um in `cells/chain_stage.sp`, the smallest that holds the device, its gate contacts and the tie. The device and capacitor sizes are unchanged. The larger p-well, together with the dropped wiring estimate below, moves the schematic chain's input capacitance from 217.0 fF to 228.4 fF at tt (`signoff sim signoff/chain.toml chain_cin --corner tt --schematic`, before and after both changes).
 
 The schematic's 3 fF wiring estimate on each cathode (`xwire`) is gone from `cells/chain_stage.sp`, because the drawn chain carries its real wiring and LVS refuses an ideal element. The single-stage bench uses the same cell, so it now runs without the estimate. It reads C1 of 5.69 fF at tt, 5.72 fF at slow_cold and 5.70 fF at fast_hot, and `r1_ratio` stays 1 at every corner (`signoff sim signoff/vetrel.toml stage --corner tt,slow_cold,fast_hot`).
 
