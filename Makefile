@@ -1,6 +1,9 @@
 # Vetrel build, tests and sign-off
 
 PYTHON ?= python3
+# keep a failing sign-off failing through tee
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
 SIGNOFF_CONFIG := signoff/vetrel.toml
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

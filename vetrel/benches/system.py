@@ -7,6 +7,8 @@ INPUT_DBM = -18.0
 START_VOLTS = 0.88
 CYCLES = 2000
 RISE_VOLTS = 0.25
+RISE_SHARE = 0.5
+STOP_VOLTS = 0.9
 LOAD_OHMS = 1e9
 
 
@@ -34,12 +36,16 @@ def deck(signoff, code, farads, state):
     chain = {node: START_VOLTS * index / (len(nodes) + 1) for index, node in enumerate(nodes, 1)}
     lines.append(decks.preset_line(state, {"vout": START_VOLTS, **chain}))
     lines.append(f".tran {rf.PERIOD / 20:.6e} {end:.6e} 0 {rf.PERIOD / 50:.6e}")
-    lines += [f".meas tran pg_low max v(pg) from=0 to={10 * rf.PERIOD:.6e}",
-              ".meas tran tpg when v(pg)=v(vhalf) rise=1",
-              ".meas tran pg_rise find v(vout) when v(pg)=v(vhalf) rise=1",
-              f".meas tran vout_end find v(vout) at={end:.6e}",
-              "bhalf vhalf 0 v=0.5*v(vout)",
-              ".end"]
+    # Stop once PG is well up, because the rest of the run would only ride the clamp.
+    lines += [".control", "save v(vout) v(pg)", f"stop when v(pg) > {STOP_VOLTS}", "run",
+              "let half = v(pg) - 0.5 * v(vout)",
+              f"meas tran pg_low max v(pg) from=0 to={10 * rf.PERIOD:.6e}",
+              "meas tran tpg when half=0 rise=1",
+              "meas tran pg_rise find v(vout) when half=0 rise=1",
+              "let vout_end = v(vout)[length(v(vout)) - 1]",
+              "let cycles_run = time[length(time) - 1] / " + f"{rf.PERIOD:.6e}",
+              "echo vout_end = $&vout_end", "echo cycles_run = $&cycles_run",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -48,11 +54,15 @@ def main():
     folder = signoff["SIGNOFF_DIR"]
     code = sensitivity.choose_code(signoff, folder)
     current = estimate_current(signoff, folder, code) - 0.95 / LOAD_OHMS
-    farads = storage_farads(current, 0.7 * CYCLES * rf.PERIOD)
+    farads = storage_farads(current, RISE_SHARE * CYCLES * rf.PERIOD)
     print(f"system: {current * 1e9:.2f} nA net at 0.95 V, storage capacitor scaled to {farads * 1e12:.2f} pF", flush=True)
     state = decks.quiescent(signoff, folder, "quiescent_start", code, START_VOLTS)
-    values = ngspice.run(deck(signoff, code, farads, state), folder, "charge", ["pg_low", "tpg", "pg_rise", "vout_end"])
-    print(f"system: PG low at start {values['pg_low']:.3f} V, rises at {values['tpg'] * 1e6:.3f} us, VOUT ends {values['vout_end']:.3f} V")
+    values = ngspice.run(deck(signoff, code, farads, state), folder, "charge",
+                         ["pg_low", "tpg", "pg_rise", "vout_end", "cycles_run"])
+    print(f"system: PG low at start {values['pg_low']:.3f} V, rises at {values['tpg'] * 1e6:.3f} us, "
+          f"run stopped after {values['cycles_run']:.0f} cycles at VOUT {values['vout_end']:.3f} V")
+    if values["pg_low"] > 0.2:
+        raise ngspice.SimulationError(f"PG starts at {values['pg_low']:.3f} V, not low")
     print(f"storage_pf = {farads * 1e12:.3f}")
     print(f"pg_rise_v = {values['pg_rise']:.4f}")
 
