@@ -8,9 +8,6 @@ xesdlow VOUT RFIN VSS diodevss_2kv
 xesdhigh VOUT RFIN VSS diodevdd_2kv
 xwire RFIN VSS cparasitic c=50f
 
-* fixed part, 74 fF
-xfixed RFIN VSS cap_cmim w=7u l=7u
-
 * binary trim, 11 fF LSB
 * Each switch is sized for a branch Q above 40 with 1.0 V on its gate: about 390 ohm at the LSB.
 xc0 RFIN b0 cap_cmim w=2.71u l=2.71u

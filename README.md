@@ -52,7 +52,7 @@ A blank cell means that the corner is inside the range that the Status column re
 
 | Block | Contents | Supply |
 |---|---|---|
-| `tank_trim` | RFIN pad and ESD diodes, 74 fF fixed cap_cmim, four binary cap_cmim branches (11 fF LSB) switched to VSS by sg13_lv NMOS whose gates are the TRIM pins | none |
+| `tank_trim` | RFIN pad and ESD diodes, four binary cap_cmim branches (11 fF LSB) switched to VSS by sg13_lv NMOS whose gates are the TRIM pins | none |
 | `chain_stage`, `chain` | One diode-connected sg13_lv NMOS (W 8u, L 0.35u) in its own isolated p-well tied to its anode, deep n-well at VOUT, and a 0.25 pF cap_cmim. Sixteen stages, odd nodes coupled to RFIN | none |
 | `pgood` | Self-biased reference (VREF about 0.355 V), matched PMOS divider with taps PTAP and CTAP, hysteretic comparator, output inverter | VOUT |
 | `clamp` | Amplifier comparing CTAP with VREF, held off until VREF is valid, driving an sg13_hv shunt; a VREF-free diode stack turns the shunt on above about 1.4 V | VOUT |

@@ -11,3 +11,7 @@ The trim bank had been centred on the tank and chain alone. The whole circuit ad
 ## Fix
 
 The fixed capacitor went down to 74 fF and the LSB up to 11 fF (range 165 fF), with the switches scaled to keep each branch's Q above 40. The tt sweep of `sens_search` then chose code 7 with the test circuitry and code 9 without it.
+
+## Drawn chain
+
+The extracted chain brings 66 fF more to RFIN than its schematic (`doc/notes/chain-layout.md`), and with the 74 fF fixed capacitor the sweep chose code 0 at tt and slow_cold again. The fixed capacitor is gone. On the extracted chain, `signoff sim signoff/vetrel.toml sensitivity` then chose code 7 at tt, 6 at slow_cold and 10 at fast_hot, and read 482.9, 72.5 and 1474 nA net at VOUT = 1.0 V.
