@@ -2,26 +2,21 @@
 .subckt pgood VOUT VREF CTAP PTAP PG VSS
 
 * reference
-* Long devices (32 and 30 um2) keep the VREF mismatch near 1 mV and the current near 0.15 nA.
-* The top device leaks at VGS = 0 into the hv diode, so there is no zero-current state. VREF is
-* set by the lv/hv threshold difference plus nUT ln of the W/L ratio (2.1 here), which was chosen
-* for the flattest VREF over tt 27 C, ss 0 C and ff 70 C.
-xref_top VOUT VREF VREF VSS sg13_lv_nmos w=4u l=8u ad=1.36p as=1.36p pd=8.7u ps=8.7u
-xref_diode VREF VREF VSS VSS sg13_hv_nmos w=2.7u l=11.2u ad=0.92p as=0.92p pd=6.1u ps=6.1u
+* VREF is the lv/hv threshold difference plus nUT ln of the W/L ratio (2.1), chosen for the
+* flattest VREF over the three corners. The top device leaks at VGS = 0, so there is no
+* zero-current state.
+xref_top VOUT VREF VREF VSS sg13_lv_nmos w=5.6u l=5.6u ad=1.9p as=1.9p pd=12.1u ps=12.1u
+xref_diode VREF VREF VSS VSS sg13_hv_nmos w=3.8u l=7.9u ad=1.29p as=1.29p pd=8.3u ps=8.3u
 
 * start-up kick
-* At ss 0 C the reference alone needs milliseconds to charge VREF. kick stays high until VREF
-* passes about 0.25 V and lets the NMOS charge VREF from VOUT. Once VREF is up, kick sits at 0 V
-* and the NMOS is held off with VGS = -VREF.
-xkick_load kick VOUT VOUT VOUT sg13_lv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xkick_sense kick VREF VSS VSS sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xkick_load kick div9 VOUT VOUT sg13_lv_pmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xkick_sense kick VREF VSS VSS sg13_hv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xkick VOUT kick VREF VSS sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * divider, eleven matched diodes
-* Each PMOS sits in its own n-well tied to its source, so every unit drops the same voltage.
-* PTAP is 4 units up, CTAP 3 units up. The top unit is shorted while PG is high, which moves
-* the trip from 2.75 VREF (rising) to 2.5 VREF (falling) and puts CTAP at 0.3 VOUT.
-* W/L 10 keeps about 0.4 nA in the stack at tt, well above gmin and junction leakage at ss 0 C.
+* Each PMOS sits in its own n-well tied to its source. PTAP is 4 units up and CTAP 3 units up.
+* Shorting the top unit while PG is high moves the trip from 2.75 VREF to 2.5 VREF and puts
+* CTAP at 0.3 VOUT.
 xdiv11 div10 div10 VOUT VOUT sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.7u ps=20.7u
 xdiv10 div9 div9 div10 div10 sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.7u ps=20.7u
 xdiv9 div8 div8 div9 div9 sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.7u ps=20.7u
@@ -35,68 +30,58 @@ xdiv2 div1 div1 div2 div2 sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.7u ps=20
 xdiv1 VSS VSS div1 div1 sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.7u ps=20.7u
 
 * hysteresis switch across the top unit
-* The gate is PGB, the first full-swing node, so the positive feedback acts as soon as PGB
-* leaves VOUT. A switch driven from PG acted too late at ff 70 C: the inverter current drawn
-* meanwhile pulled a nanoamp-fed VOUT back below the threshold and PG never rose.
 xhyst div10 PGB VOUT VOUT sg13_lv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * top node capacitance
-* With only junctions on div10, the step that the switch makes there stopped ngspice with
-* 'timestep too small'. This MOS capacitor (about 20 fF) lets div10 move in microseconds.
+* The switch steps div10, which with junctions alone stopped ngspice with 'timestep too small'.
 xhyst_cap VOUT div10 VOUT VOUT sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* capacitive divider on CTAP
-* The MOS stack has hundreds of megohms per unit, so CTAP would lag a fast VOUT edge and the
-* clamp would act late. These MOS capacitors (about 30 fF in accumulation and 70 fF in
-* depletion) hold CTAP near 0.3 VOUT at high frequency. PTAP gets no capacitor of its own, so
-* that a fast rise does not trip power-good early. cap_cmim is avoided on nanoamp nodes: its
-* 55 mohm series resistor beside gigaohm branches stopped ngspice with 'timestep too small'.
+* CTAP capacitive divider
+* Holds CTAP near 0.3 VOUT on a fast edge for the clamp. Thick-oxide MOS capacitors, because
+* the series resistor of cap_cmim beside gigaohm branches stops ngspice.
 xcap_top CTAP VOUT CTAP CTAP sg13_hv_pmos w=3.2u l=3.2u ad=1.09p as=1.09p pd=7.1u ps=7.1u
 xcap_bottom VSS CTAP VSS VSS sg13_hv_nmos w=7.5u l=7.5u ad=2.55p as=2.55p pd=15.7u ps=15.7u
 
-* comparator bias, mirrored from the reference diode
-* The bias vanishes while VREF is low, so the comparator cannot flag power-good before the
-* reference is up. About 3 times the reference current (0.4 nA at tt) for a delay under 1 ms.
-xcbias_n cbias VREF VSS VSS sg13_hv_nmos w=4u l=5.6u ad=1.36p as=1.36p pd=8.7u ps=8.7u
+* static bias, mirrored from the reference diode
+* The bias vanishes while VREF is low, so power-good cannot rise before the reference is up.
+xcbias_n cbias VREF VSS VSS sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xcbias_p cbias cbias VOUT VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xctail ctail cbias VOUT VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* comparator input pair and load
-* 8 um2 per device keeps the offset near 1 mV at the input, 3 mV at VOUT. Long channels for gain.
-xcin_tap cdiode PTAP ctail ctail sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcin_ref cout VREF ctail ctail sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* ramp bias
+* The capacitor turns dVOUT/dt into current, about 1 nA per mV/us, and the comparator gets four
+* times that. Its delay then falls as the ramp steepens, and the late part of the trip stays
+* near a fixed fraction of a millivolt per capacitor ratio. The series device on VREF keeps
+* the boost off until the reference is up.
+xramp_cap ramp VOUT ramp ramp sg13_hv_pmos w=15u l=15u ad=5.1p as=5.1p pd=30.7u ps=30.7u
+xramp_diode ramp ramp VSS VSS sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xramp_mirror cbias ramp rgate VSS sg13_hv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.7u ps=16.7u
+xramp_gate rgate VREF VSS VSS sg13_hv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.7u ps=16.7u
+
+* comparator tail and input pair
+* 8 um2 per input device keeps the offset near 1 mV at the input, 3 mV at VOUT. The mirror
+* diode sits on the VREF side, so a mirror that has not settled yet during start-up leaves cout
+* high, which reads as VOUT below the trip.
+xctail ctail cbias VOUT VOUT sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.7u ps=8.7u
+xcin_tap cout PTAP ctail VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcin_ref cdiode VREF ctail VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcload_diode cdiode cdiode VSS VSS sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcload cout cdiode VSS VSS sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* keeper, holds cout low while the comparator has no bias
-xckeep cout VSS VSS VSS sg13_lv_nmos w=0.15u l=8u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+* second stage
+xcs_n trip cout VSS VSS sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcs_p trip cbias csource VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* second stage, rail to rail
-* cout only reaches the tail node (0.45 V at ff 70 C), so a wide hv NMOS against a quarter of
-* the tail current restores a full VOUT swing.
-xcs_n PGB cout VSS VSS sg13_hv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.7u ps=16.7u
-xcs_p PGB cbias VOUT VOUT sg13_lv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* second stage enable
+* kick stays high until the reference is up, and this switch keeps trip low meanwhile.
+xcs_enable csource kick VOUT VOUT sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* PGB keeper
-* While PG is low a second quarter-tail current holds PGB high, and it lets go as PG rises.
-* Without this feedback PGB stalled mid-rail at ff 70 C, and the output inverter's crowbar
-* current held VOUT at the threshold. The leaker keeps PGB high while the bias is off.
-xkeep_source keep cbias VOUT VOUT sg13_lv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xkeep_switch PGB PG keep VOUT sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xkeep_leak PGB VOUT VOUT VOUT sg13_lv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+* trip keeper, biased from the divider
+xtrip_keep trip CTAP VSS VSS sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* PGB follows a fast VOUT rise
-* At ss 0 C every pull-up on PGB is a picoamp leak until the reference is up, so this MOS
-* capacitor (about 20 fF) carries PGB along with VOUT during a fast start. PG has its pad
-* capacitance to VSS.
-xpgb_cap VOUT PGB VOUT VOUT sg13_hv_pmos w=3.5u l=3.5u ad=1.19p as=1.19p pd=7.7u ps=7.7u
-
-* output inverter
-* The threshold sits high (lv pull-up, hv pull-down), so PG starts to rise as soon as PGB leaves
-* VOUT and the keeper lets go at once. The leaker holds PG low while VOUT is too low for either
-* device.
+* output inverters
+xpgb_p PGB trip VOUT VOUT sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpgb_n PGB trip VSS VSS sg13_hv_nmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xinv_p PG PGB VOUT VOUT sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv_n PG PGB VSS VSS sg13_hv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpg_leak PG VSS VSS VSS sg13_lv_nmos w=0.15u l=8u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xinv_n PG PGB VSS VSS sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 .ends pgood
