@@ -36,9 +36,9 @@ else
   if pg_peak < 0
     echo "error: no PG level measured"
   else
-    let pg_max_v = pg_peak
+    let pg_max_mv = 1000 * pg_peak
     echo "vout_end_v = $&vout_end"
-    echo "pg_max_v = $&pg_max_v"
+    echo "pg_max_mv = $&pg_max_mv"
   end
 end
 .endc

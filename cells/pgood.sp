@@ -9,8 +9,8 @@ xref_top VOUT VREF VREF VSS sg13_lv_nmos w=5.6u l=5.6u ad=1.9p as=1.9p pd=12.1u 
 xref_diode VREF VREF VSS VSS sg13_hv_nmos w=3.8u l=7.9u ad=1.29p as=1.29p pd=8.3u ps=8.3u
 
 * start-up kick
-xkick_load kick div9 VOUT VOUT sg13_lv_pmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xkick_sense kick VREF VSS VSS sg13_hv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xkick_load kick div10 VOUT VOUT sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xkick_sense kick VREF VSS VSS sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xkick VOUT kick VREF VSS sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * divider, eleven matched diodes
@@ -65,15 +65,19 @@ xctail ctail cbias VOUT VOUT sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.7u ps
 xcin_tap cout PTAP ctail VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcin_ref cdiode VREF ctail VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcload_diode cdiode cdiode VSS VSS sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcload cout cdiode VSS VSS sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcload cout cdiode VSS VSS sg13_hv_nmos w=1.7u l=4u ad=0.58p as=0.58p pd=4.08u ps=4.08u
 
 * second stage
 xcs_n trip cout VSS VSS sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcs_p trip cbias csource VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcs_p trip cbias armed VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * second stage enable
-* kick stays high until the reference is up, and this switch keeps trip low meanwhile.
+* kick stays high until the reference is up, and low stays high until PTAP passes about 0.3 V.
+* Until both have fallen, trip has no pull-up and PG stays low.
 xcs_enable csource kick VOUT VOUT sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcs_arm armed low csource VOUT sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xlow_load low div10 VOUT VOUT sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xlow_sense low PTAP VSS VSS sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * trip keeper, biased from the divider
 xtrip_keep trip CTAP VSS VSS sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
