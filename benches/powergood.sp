@@ -2,8 +2,8 @@ power-good thresholds, VOUT ramped up and down
 
 * supply, storage capacitor behind a source resistance
 * VOUT rises to 0.84 V in 2 ms so that the reference has started, then ramps at 3 mV/ms to
-* 1.08 V and back. The comparator takes up to about 1 ms to switch (at ss 0 C), which is 3 mV
-* of VOUT at this rate. The start-up bench, at 50 mV/ms, reads 12 to 48 mV higher.
+* 1.08 V and back, slowly enough that the trip reads within a few millivolts of its static
+* value.
 vsource source 0 pwl(0 0 2m 0.84 4m 0.84 84m 1.08 86m 1.08 166m 0.84)
 rsource source vout 100k
 cstore vout 0 1n

@@ -8,8 +8,6 @@ rchain chain vout 10meg
 cstore vout 0 1n
 
 * tolerances for nanoamp branches
-* The default abstol of 1 pA is coarse against branches of 100 pA. With reltol at 1e-4, about
-* one run in five stopped on 'timestep too small' at a PG edge; at 1e-5 none of 30 did.
 .option abstol=1e-15 trtol=1 reltol=1e-5
 
 * detector and clamp share VREF and CTAP

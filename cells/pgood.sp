@@ -9,6 +9,8 @@ xref_top VOUT VREF VREF VSS sg13_lv_nmos w=5.6u l=5.6u ad=1.9p as=1.9p pd=12.1u 
 xref_diode VREF VREF VSS VSS sg13_hv_nmos w=3.8u l=7.9u ad=1.29p as=1.29p pd=8.3u ps=8.3u
 
 * start-up kick
+* kick stays high and charges VREF from VOUT until VREF nears its final value. Its load is
+* biased from the top divider unit, a defined current that grows only slowly with VOUT.
 xkick_load kick div10 VOUT VOUT sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xkick_sense kick VREF VSS VSS sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xkick VOUT kick VREF VSS sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -48,10 +50,9 @@ xcbias_n cbias VREF VSS VSS sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps
 xcbias_p cbias cbias VOUT VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ramp bias
-* The capacitor turns dVOUT/dt into current, about 1 nA per mV/us, and the comparator gets four
-* times that. Its delay then falls as the ramp steepens, and the late part of the trip stays
-* near a fixed fraction of a millivolt per capacitor ratio. The series device on VREF keeps
-* the boost off until the reference is up.
+* The capacitor (about 1 pF in accumulation) turns dVOUT/dt into about 1 nA per mV/us, and the
+* comparator gets four times that, so its delay shrinks as the ramp steepens. The series device
+* on VREF keeps this current off until the reference is up.
 xramp_cap ramp VOUT ramp ramp sg13_hv_pmos w=15u l=15u ad=5.1p as=5.1p pd=30.7u ps=30.7u
 xramp_diode ramp ramp VSS VSS sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xramp_mirror cbias ramp rgate VSS sg13_hv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.7u ps=16.7u
@@ -59,8 +60,9 @@ xramp_gate rgate VREF VSS VSS sg13_hv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.7
 
 * comparator tail and input pair
 * 8 um2 per input device keeps the offset near 1 mV at the input, 3 mV at VOUT. The mirror
-* diode sits on the VREF side, so a mirror that has not settled yet during start-up leaves cout
-* high, which reads as VOUT below the trip.
+* diode sits on the VREF side, so a mirror that has not settled during start-up leaves cout
+* high, which reads as VOUT below the trip. The tap-side load is 15% narrower, which raises
+* the trip by about 15 mV at VOUT.
 xctail ctail cbias VOUT VOUT sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.7u ps=8.7u
 xcin_tap cout PTAP ctail VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcin_ref cdiode VREF ctail VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -83,6 +85,8 @@ xlow_sense low PTAP VSS VSS sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u 
 xtrip_keep trip CTAP VSS VSS sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * output inverters
+* The hv NMOS with a wide lv PMOS keeps PGB at VOUT until trip is well above mid-rail, also at
+* low VOUT where trip is not yet defined.
 xpgb_p PGB trip VOUT VOUT sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpgb_n PGB trip VSS VSS sg13_hv_nmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xinv_p PG PGB VOUT VOUT sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
