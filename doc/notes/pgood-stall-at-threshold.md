@@ -19,3 +19,7 @@ The positive feedback now starts at the first node that moves:
 ## Run that shows it
 
 After the fix, `startup` at fast_hot gives rise_v = 0.995 V and `powergood` at fast_hot gives rise_v = 0.994 V with hyst_mv = 92.7.
+
+## Later rework
+
+The comparator was rebuilt for the board's charging rate (`pgood-board-rate.md`). PGB is now an inverter output and the PG-switched PGB pull-up is gone. `startup` at fast_hot, with the same 10 Mohm source, reads rise_v = 0.980 V with the new cell, so the stall has not returned.
