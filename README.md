@@ -54,7 +54,7 @@ A blank cell means that the corner is inside the range that the Status column re
 |---|---|---|
 | `tank_trim` | RFIN pad and ESD diodes, 74 fF fixed cap_cmim, four binary cap_cmim branches (11 fF LSB) switched to VSS by sg13_lv NMOS whose gates are the TRIM pins | none |
 | `chain_stage`, `chain` | One diode-connected sg13_lv NMOS (W 8u, L 0.35u) in its own isolated p-well tied to its anode, deep n-well at VOUT, and a 0.25 pF cap_cmim. Sixteen stages, odd nodes coupled to RFIN | none |
-| `pgood` | Self-biased reference (VREF about 0.355 V), matched PMOS divider with taps PTAP and CTAP, hysteretic comparator, output inverter | VOUT |
+| `pgood` | Self-biased reference (VREF about 0.36 V), matched PMOS divider with taps PTAP and CTAP, hysteretic comparator whose bias grows with dVOUT/dt, output inverters | VOUT |
 | `clamp` | Amplifier comparing CTAP with VREF, held off until VREF is valid, driving an sg13_hv shunt; a VREF-free diode stack turns the shunt on above about 1.4 V | VOUT |
 | `testdrive` | Tester clock gated by DRV, level-shifted, NMOS output stage on VDD33, 0.48 pF into RFIN | VDD33 |
 | `testmux` | Four sg13_hv transmission gates (VOUT, VREF, PTAP, GATE) with level shifters and a well switch on max(VOUT, VDD33) | VDD33 |

@@ -6,7 +6,7 @@ With VOUT ramped to 0.90 V in 2 ms and then held, the first-cut detector raised 
 
 ## Cause
 
-PGB was pulled up only by a fraction of a picoamp-scale bias and by a capacitor to VOUT, so during the ramp it lagged VOUT by about 0.2 V. The hysteresis switch, a PMOS across the top divider unit with its gate on PGB, then conducted and lifted PTAP from 4/11 to about 0.40 of VOUT. Held at 0.90 V, PTAP crossed VREF and the comparator flagged power-good.
+PGB was pulled up only by a quarter of the comparator's sub-nanoamp tail current and by a capacitor to VOUT, so during the ramp it lagged VOUT by about 0.2 V. The hysteresis switch, a PMOS across the top divider unit with its gate on PGB, then conducted and lifted PTAP from 4/11 to about 0.40 of VOUT. Held at 0.90 V, PTAP crossed VREF and the comparator flagged power-good.
 
 ## Fix
 

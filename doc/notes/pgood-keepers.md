@@ -8,7 +8,7 @@ Every node of the detector that is not driven by a biased stage is held by a dev
 | kick | `xkick_load`, lv PMOS 1/1 um | gate on div10, one divider unit | 1.38 pA | 70 fA |
 | low | `xlow_load`, lv PMOS 1/1 um | gate on div10, one divider unit | 1.38 pA | 70 fA |
 
-A gmin of 1e-15 S passes 0.5 fA at 0.5 V, so the smallest holding current is more than 400 times the solver's conductance and more than 1000 times the off-state leak. PGB and PG are inverter outputs, ramp is a diode, and cout and cdiode are driven by the input pair whenever trip can rise, so none of them rests on a keeper.
+A gmin of 1e-15 S passes 0.5 fA at 0.5 V, so the smallest holding current is more than 400 times the solver's conductance and at least 20 times the off-state leak of its own device, which stands for the junction and channel leakage on the node. PGB and PG are inverter outputs, ramp is a diode, and cout and cdiode are driven by the input pair whenever trip can rise, so none of them rests on a keeper.
 
 ## Run that shows it
 
