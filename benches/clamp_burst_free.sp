@@ -1,7 +1,8 @@
 VREF-free path releasing at the end of a -6 dBm burst, reference held at 0 V
 
 * chain, 60 uA for 200 us, then nothing
-* VOUT rises from 0 V at 60 mV/us, so the VREF-free path catches it near 1.40 V.
+* VOUT rises from 0 V at 60 mV/us, so the VREF-free path catches it near 1.40 V. VOUT is read
+* 1 ms after the end of the burst.
 ichain 0 vout dc 0 pwl(0 0 0.1u 60u 200u 60u 200.1u 0)
 rload vout 0 1g
 
@@ -29,23 +30,22 @@ xpg_pad pg 0 cparasitic c=100f
 .control
 set num_threads=1
 save vout i(vsense_clamp)
-tran 1u 3.2m
+tran 1u 1.2m
 
-* check the free path held VOUT during the burst
-let vout_burst = -1
+* check that the VREF-free path held VOUT during the burst
 meas tran vout_burst max v(vout) from=0 to=200u
-meas tran vout_held find v(vout) at=199u
-meas tran ishunt_burst find i(vsense_clamp) at=199u
-if ishunt_burst < 30u
+meas tran vout_held avg v(vout) from=150u to=200u
+meas tran ishunt_burst avg i(vsense_clamp) from=150u to=200u
+if ishunt_burst < 50u
   echo "error: the shunt carried only $&ishunt_burst A during the burst"
 else
+  meas tran vout_end find v(vout) at=1.2m
+  meas tran ishunt_end find i(vsense_clamp) at=1.2m
   echo "vout_burst_v = $&vout_burst"
   echo "vout_held_v = $&vout_held"
-  meas tran vout_end find v(vout) at=3.2m
-  meas tran ishunt_end find i(vsense_clamp) at=3.2m
-  let ishunt_na = 1e9 * ishunt_end
   echo "vout_end_v = $&vout_end"
-  echo "clamp_end_na = $&ishunt_na"
+  let clamp_end_na = 1e9*ishunt_end
+  echo "clamp_end_na = $&clamp_end_na"
 end
 .endc
 

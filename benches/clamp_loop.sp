@@ -25,9 +25,7 @@ vinject ctap_amp ctap dc 0 ac 1
 * PG high.
 .nodeset v(vout)=1.21 v(pg)=1.21 v(xpgood.pgb)=0 v(xpgood.cout)=0.5 v(xpgood.div10)=1.21 v(vref)=0.356
 + v(xpgood.kick)=0 v(xpgood.cbias)=0.8 v(xpgood.ctail)=0.6 v(xpgood.keep)=1.21 v(ctap)=0.363
-+ v(gate)=0.6 v(xclamp.drive)=0.7 v(xclamp.asource)=0.1 v(xclamp.adiode)=0.9
-+ v(xclamp.ok)=1.21 v(xclamp.okb)=0 v(xclamp.sense)=0 v(xclamp.det)=1.21 v(xclamp.free_gate)=1.21
-+ v(xclamp.vfree)=0.2
++ v(xclamp.ok)=1.21 v(xclamp.okb)=0 v(xclamp.sense)=0 v(xclamp.free_gate)=1.21
 
 * mux inputs, estimated
 * The off transmission gates of testmux load VREF, PTAP and GATE with a few femtofarads.

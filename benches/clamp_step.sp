@@ -1,9 +1,9 @@
 shunt clamp catching a -6 dBm step from its own regulation level
 
 * chain, a current-limited source with a 60 uA step
-* The board brings VOUT up from 0 V on a few hundred nanoamps, so the clamp finds its own level
-* before the step arrives at 12 ms with a 100 ns edge.
-ichain 0 vout dc 0 pwl(0 0 10u 400n 12m 400n 12.0001m 60.4u)
+* VOUT comes up from 0 V on 400 nA, as on the board, and the clamp finds its own level. At
+* slow_cold the reference-valid latch sets about 11 ms into the run, so the step waits until 25 ms.
+ichain 0 vout dc 0 pwl(0 0 10u 400n 25m 400n 25.0001m 60.4u)
 rchain vout 0 1g
 
 * storage capacitor with its ESR
@@ -26,26 +26,39 @@ xpg_pad pg 0 cparasitic c=100f
 
 .control
 set num_threads=1
-save vout vref ctap gate i(vsense_clamp) xclamp.drive xclamp.ok pg
-tran 1u 12.04m
-let ishunt = i(vsense_clamp)
-meas tran vout_reg find v(vout) at=11.99m
-meas tran ipre find ishunt at=11.99m
-meas tran vref_v find v(vref) at=11.99m
-echo "vout_reg = $&vout_reg"
-echo "vref = $&vref_v"
-echo "ipre = $&ipre"
-meas tran vpk max v(vout) from=12m to=12.04m
-let thr = ipre + 54u
-meas tran t90 when ishunt=$&thr rise=1 from=12m
-let t90_us = (t90 - 12.00005m)*1e6
-echo "vout_peak_v = $&vpk"
-echo "t90_us = $&t90_us"
-meas tran v1 find v(vout) at=12.03m
-meas tran v2 find v(vout) at=12.04m
-let slope = (v2 - v1)/10
-echo "slope_mv_us = $&slope"
-wrdata step.txt v(vout) v(gate) v(xclamp.drive) ishunt v(xclamp.ok) v(vref) v(pg)
+save vout vref i(vsense_clamp) xclamp.ok
+tran 1u 25.04m
+
+* state before the step
+meas tran vout_reg find v(vout) at=24.99m
+meas tran ishunt_reg find i(vsense_clamp) at=24.99m
+meas tran vref_reg find v(vref) at=24.99m
+meas tran ok_reg find v(xclamp.ok) at=24.99m
+echo "vout_reg_v = $&vout_reg"
+echo "vref_v = $&vref_reg"
+let clamp_reg_na = 1e9*ishunt_reg
+echo "clamp_reg_na = $&clamp_reg_na"
+
+* peak, time to 90% of the step in the shunt, and the final slope
+let t90 = -1
+let threshold = ishunt_reg + 54u
+meas tran t90 when i(vsense_clamp)=$&threshold rise=1 from=25m
+meas tran vout_peak max v(vout) from=25m to=25.04m
+meas tran vout_late find v(vout) at=25.03m
+meas tran vout_end find v(vout) at=25.04m
+if ok_reg < vout_reg - 0.1
+  echo "error: the reference-valid latch had not set before the step"
+else
+  if t90 < 0
+    echo "error: the shunt never carried 90% of the step"
+  else
+    let t90_us = (t90 - 25.00005m)*1e6
+    let slope = (vout_end - vout_late)/10
+    echo "vout_peak_v = $&vout_peak"
+    echo "t90_us = $&t90_us"
+    echo "slope_mv_us = $&slope"
+  end
+end
 .endc
 
 .end

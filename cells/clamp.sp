@@ -9,7 +9,7 @@ xdet_mirror sense det_mirror det det sg13_hv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd
 xdet_sink sense VSS VSS VSS sg13_hv_nmos w=22u l=0.5u ad=7.5p as=7.5p pd=44.7u ps=44.7u
 
 * reference-valid latch
-xset okb sense VSS VSS sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xset okb sense VSS VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xkeepb_p okb ok VOUT VOUT sg13_lv_pmos w=0.15u l=8u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xkeepb_n okb ok VSS VSS sg13_hv_nmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xok_p ok okb VOUT VOUT sg13_hv_pmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u
@@ -31,15 +31,16 @@ xhold drive ok VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=
 xhold_cap VSS drive VSS VSS sg13_hv_nmos w=12u l=12u ad=4.08p as=4.08p pd=24.7u ps=24.7u
 
 * gate driver
-xdriver GATE drive VOUT VOUT sg13_hv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdriver GATE drive VOUT VOUT sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * gate stack
-xstack3 GATE GATE stack2 stack2 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xstack4 GATE GATE stack3 stack3 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xstack3 stack3 stack3 stack2 stack2 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xstack2 stack2 stack2 stack1 stack1 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xstack1 stack1 stack1 VSS VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * shunt
-xshunt VOUT GATE VSS VSS sg13_hv_nmos w=30u l=0.45u ng=6 ad=5.1p as=5.1p pd=40u ps=40u
+xshunt VOUT GATE VSS VSS sg13_hv_nmos w=15u l=0.45u ng=3 ad=3.4p as=3.4p pd=24u ps=24u
 
 * VREF-free path
 xfree1 free1 free1 VOUT VOUT sg13_hv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.7u ps=12.7u
@@ -51,7 +52,7 @@ xfree_load free_gate VSS VOUT VOUT sg13_hv_pmos w=0.15u l=40u ad=0.05p as=0.05p 
 xfree_inject GATE free_gate VOUT VOUT sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * VREF-free release on a falling VOUT
-xfall_cap fall VOUT fall VSS sg13_hv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xfall_cap fall VOUT fall VSS sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xfall_diode fall fall VSS VSS sg13_lv_nmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xfall_pull vfree VSS fall VSS sg13_lv_nmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
