@@ -2,10 +2,9 @@
 .subckt clamp VOUT VREF CTAP GATE VSS
 
 * reference detector
-xdet_off det ok VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xdet_in det_mirror VREF VSS VSS sg13_hv_nmos w=0.3u l=6u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xdet_diode det_mirror det_mirror det det sg13_hv_pmos w=0.6u l=2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
-xdet_mirror sense det_mirror det det sg13_hv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xdet_diode det_mirror det_mirror VOUT VOUT sg13_hv_pmos w=0.6u l=2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
+xdet_mirror sense det_mirror VOUT VOUT sg13_hv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xdet_sink sense VSS VSS VSS sg13_hv_nmos w=22u l=0.5u ad=7.5p as=7.5p pd=44.7u ps=44.7u
 
 * reference-valid latch
