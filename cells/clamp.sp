@@ -2,12 +2,17 @@
 .subckt clamp VOUT VREF CTAP GATE VSS
 
 * reference detector
+* A copy of the reference current is compared with the off-state leakage of a matched hv
+* device 150 times wider, so sense rises once VREF passes about 0.19 V (ss 0 C) to 0.27 V
+* (ff 70 C) at any VOUT. At ss 0 C that takes about 8 ms after VREF settles.
 xdet_in det_mirror VREF VSS VSS sg13_hv_nmos w=0.3u l=6u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xdet_diode det_mirror det_mirror VOUT VOUT sg13_hv_pmos w=0.6u l=2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
 xdet_mirror sense det_mirror VOUT VOUT sg13_hv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xdet_sink sense VSS VSS VSS sg13_hv_nmos w=22u l=0.5u ad=7.5p as=7.5p pd=44.7u ps=44.7u
 
 * reference-valid latch
+* Only a VOUT power-up clears it. The leaky lv pull-down and weak hv pull-up on ok make it
+* power up invalid, and once set it holds through any VOUT step.
 xset okb sense VSS VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xkeepb_p okb ok VOUT VOUT sg13_lv_pmos w=0.15u l=8u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xkeepb_n okb ok VSS VSS sg13_hv_nmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u
@@ -23,25 +28,33 @@ xin_ref adiode VREF asource VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68
 xload_diode adiode adiode VOUT VOUT sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xload drive adiode VOUT VOUT sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* drive held at VOUT until the reference is valid
+* hold drive at VOUT until the reference is valid
 xhold drive ok VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
-* drive capacitor
+* drive capacitor, about 0.5 pF
+* A VOUT step appears in full across the driver, which is the clamp's fast path. Thick oxide
+* for no gate leakage.
 xhold_cap VSS drive VSS VSS sg13_hv_nmos w=12u l=12u ad=4.08p as=4.08p pd=24.7u ps=24.7u
 
 * gate driver
 xdriver GATE drive VOUT VOUT sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * gate stack
+* Four diodes in their own p-wells put the shunt gate at four times the driver's diode
+* voltage, so the shunt current grows with about the fourth power of the driver current and a
+* 60 uA step is caught within 70 to 100 mV.
 xstack4 GATE GATE stack3 stack3 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xstack3 stack3 stack3 stack2 stack2 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xstack2 stack2 stack2 stack1 stack1 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xstack1 stack1 stack1 VSS VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* shunt
+* shunt, hv for its leakage at VGS = 0
 xshunt VOUT GATE VSS VSS sg13_hv_nmos w=15u l=0.45u ng=3 ad=3.4p as=3.4p pd=24u ps=24u
 
 * VREF-free path
+* The stack holds vfree about 1.0 V below VOUT at every corner. The hv pull overcomes its
+* current-source load near 1.3 V and the inject PMOS turns the shunt on. The load is the
+* defined pull-back of free_gate.
 xfree1 free1 free1 VOUT VOUT sg13_hv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xfree2 free2 free2 free1 free1 sg13_hv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xfree3 vfree vfree free2 free2 sg13_hv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.7u ps=12.7u
@@ -51,6 +64,8 @@ xfree_load free_gate VSS VOUT VOUT sg13_hv_pmos w=0.15u l=40u ad=0.05p as=0.05p 
 xfree_inject GATE free_gate VOUT VOUT sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * VREF-free release on a falling VOUT
+* The leaker alone needs milliseconds to bring vfree down at 0 C, so a falling VOUT pulls fall
+* below VSS through the capacitor and the common-gate NMOS discharges vfree.
 xfall_cap fall VOUT fall VSS sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xfall_diode fall fall VSS VSS sg13_lv_nmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xfall_pull vfree VSS fall VSS sg13_lv_nmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u

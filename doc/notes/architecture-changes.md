@@ -11,3 +11,4 @@ Each change below was made because a measured figure showed the plan wrong or ou
 | PG falls near 0.93 V | PG falls near 0.89 to 0.90 V, hysteresis 93 to 124 mV | The divider shorts one of eleven units, so the hysteresis step is one unit |
 | Test drive: CMOS inverter, Cdrv about 0.2 pF | NMOS output stage, Cdrv 0.48 pF | A floating inverter node with its PMOS drain clamps the RFIN swing in normal mode, see `testdrive-output-stage.md` |
 | PG read by a thin-oxide inverter in testio | Thick-oxide receiver | The thin-oxide receiver drew 0.12 nA from PG at fast_hot in normal mode |
+| Clamp amplifier with adaptive output current that grows with overdrive | Amplifier with a fixed VREF-derived tail, driving the shunt through a stack of four diodes, and a reference-valid latch | The proportional path must catch a -6 dBm step while the amplifier's integrating path stays slow for phase margin, see `clamp-step-response.md` and `clamp-reference-latch.md` |

@@ -16,4 +16,14 @@ The chain is a current source, so VOUT integrates the net current. The amplifier
 
 ## Run that shows it
 
-`clamp_loop` prints pm_deg of 83.7 and 89.3 at tt, 88.9 and 124.4 at slow_cold, and 53.2 and 88.4 at fast_hot, for 1 uA and 300 uA of shunt current.
+`signoff sim signoff/vetrel.toml clamp_loop --corner CORNER` prints pm_deg for 1 uA and 300 uA of shunt current.
+
+| Corner | pm_deg at 1 uA | pm_deg at 300 uA |
+|---|---|---|
+| tt | 84.1 | 87.3 |
+| slow_cold | 86.5 | 87.2 |
+| fast_hot | 54.1 | 85.9 |
+
+The bench breaks the loop at the amplifier's CTAP input, so it measures the amplifier's path around a plant that already contains the fast path (VOUT across the driver, the gate stack and the shunt). That inner path is a single pole at VOUT with the driver and stack nodes well above it, and the `clamp_step` runs show it settling without ringing. It is not broken out as a loop gain of its own, because its input and output are both VOUT inside the cell.
+
+The `optran` that finds the operating point uses 30 us steps. With 100 us it stopped on 'timestep too small' at slow_cold, and with 50 us at fast_hot.

@@ -1,0 +1,35 @@
+# Reference watch that disabled the clamp
+
+## Symptom
+
+At slow_cold, the first cut's quiescent state had VREF at 0.365 V, but the watch node `vref_low` sat at 0.90 V and `vref_ok` at 0.0001 V. The hold PMOS kept drive at VOUT, so the amplifier could not act, and a 34 uA step took VOUT to 1.81 V before the VREF-free path caught it. A VOUT step also coupled through the watch capacitor onto `vref_low` and turned the watch back on.
+
+## Cause
+
+The watch compared an hv NMOS on VREF (W/L 0.05) with the off-state leakage of an lv PMOS. At ss and 0 C the hv device at 0.365 V passed less than the lv leakage, so the watch never let go, and it had no memory.
+
+## Fix
+
+"Reference valid" is now a latch. A copy of the reference current, from an hv NMOS on VREF, is mirrored onto `sense` against the off-state leakage of a matched hv NMOS 150 times wider. Because both devices are hv of the same length, their thresholds cancel and `sense` rises once VREF passes a fixed multiple of n UT, about 0.19 V at slow_cold and 0.27 V at fast_hot, at any VOUT. `sense` sets the latch, and only a VOUT power-up clears it. The latch powers up invalid because the pull-down on `ok` is a leaky lv NMOS and its pull-up a weak hv PMOS.
+
+Two failures were met while building it:
+
+- The first latch used equal inverters and powered up valid at tt with VREF at 0 V, so `clamp_free` read a trip of 0.753 V. The asymmetric devices fixed it.
+- A PMOS that switched the detector off once the latch had set removed the set drive while the latch was still flipping, and the `idle` run at tt stopped with 'timestep too small' at 1.28 ms. The detector now stays on. It draws a few picoamps at tt.
+
+At slow_cold the hv copy of the reference passes only picoamps, so the latch sets about 8 ms after VREF has settled. Until then drive is held at VOUT and the VREF-free path alone limits VOUT, near 1.33 V. The `clamp_step` and `clamp_burst` benches wait until 25 ms for this and fail if the latch has not set.
+
+## Runs that show it
+
+`signoff sim signoff/vetrel.toml clamp_cold --corner CORNER` (VREF held at 0 V and then 0.2 V while VOUT ramps to 1.08 V) and `clamp_step` (latch state read before the step) at every corner. The figures are in `clamp-cold-start-hold.md` and `clamp-step-response.md`.
+
+## Keepers and gmin
+
+Two clamp nodes rest on off-state devices. Every other node has an on device or a diode to a rail.
+
+| Node | Device | Current at slow_cold | gmin times the voltage |
+|---|---|---|---|
+| sense, while VREF is low | xdet_sink, hv, W 22u, L 0.5u, VGS = 0 | 6.1 fA at 0.6 V | 0.6 fA |
+| vfree, below the trip | xfree_leak, lv, W 0.3u, L 4u, VGS = 0 | 1.37 pA at 0.2 V | 0.2 fA |
+
+The currents come from an operating point of the single devices at ss and 0 C. With gmin changed from 1e-15 to 1e-12 in copies of the slow_cold decks, `clamp_cold` (0.128 nA), `clamp_free` (1.3318 V), `clamp_burst_free` (held at 1.3282 V, 1.1855 V at the end) and `clamp_step` (regulation 1.2216 V, peak 1.3131 V, t90 1.77 us) printed the same figures to the digits shown.
