@@ -14,7 +14,7 @@ xdet_sink sense VSS VSS VSS sg13_hv_nmos w=22u l=0.5u ad=7.5p as=7.5p pd=44.7u p
 * Only a VOUT power-up clears it. The leaky lv pull-down and weak hv pull-up on ok make it
 * power up invalid, and once set it holds through any VOUT step.
 xset okb sense VSS VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xkeepb_p okb ok VOUT VOUT sg13_lv_pmos w=0.15u l=8u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xkeepb_p okb ok VOUT VOUT sg13_lv_pmos w=0.15u l=40u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xkeepb_n okb ok VSS VSS sg13_hv_nmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xok_p ok okb VOUT VOUT sg13_hv_pmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xok_n ok okb VSS VSS sg13_lv_nmos w=0.15u l=2u ad=0.05p as=0.05p pd=0.98u ps=0.98u
