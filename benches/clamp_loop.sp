@@ -38,9 +38,9 @@ xmux_gate gate 0 cparasitic c=3f
 .control
 set num_threads=1
 * Find the operating point by a 300 ms transient only. Plain iteration and gmin stepping land
-* in a false state at ss 0 C, and the loop there needs about 100 ms to settle. With 100 us and
-* 50 us steps the transient stopped on 'timestep too small' at one corner or another.
-optran 0 0 0 30u 300m 0
+* in a false state at ss 0 C, and the loop there needs about 100 ms to settle. With steps of
+* 20 to 100 us the transient stopped on 'timestep too small' at one corner or another.
+optran 0 0 0 10u 300m 0
 foreach load 1e-6 300e-6
   alter ichain dc = $load
   op

@@ -18,8 +18,8 @@ A PMOS pulls drive to VOUT until the reference-valid latch has set (see `clamp-r
 
 | Corner | imax_na, VREF 0 V and 0.2 V |
 |---|---|
-| tt | 0.52 and 1.11 |
-| slow_cold | 0.128 and 0.128 |
-| fast_hot | 7.69 and 8.87 |
+| tt | 0.74 and 1.32 |
+| slow_cold | 0.204 and 0.204 |
+| fast_hot | 7.83 and 9.30 |
 
 At fast_hot most of it is subthreshold leakage of the VREF-free path and the latch at 70 C.

@@ -26,4 +26,4 @@ The chain is a current source, so VOUT integrates the net current. The amplifier
 
 The bench breaks the loop at the amplifier's CTAP input, so it measures the amplifier's path around a plant that already contains the fast path (VOUT across the driver, the gate stack and the shunt). That inner path is a single pole at VOUT with the driver and stack nodes well above it, and the `clamp_step` runs show it settling without ringing. It is not broken out as a loop gain of its own, because its input and output are both VOUT inside the cell.
 
-The `optran` that finds the operating point uses 30 us steps. With 100 us it stopped on 'timestep too small' at slow_cold, and with 50 us at fast_hot.
+The `optran` that finds the operating point uses 10 us steps. With steps of 20 to 100 us it stopped on 'timestep too small' at one corner or another as the cell changed, so a change to the clamp should be followed by this bench at every corner.

@@ -16,6 +16,7 @@ Two failures were met while building it:
 
 - The first latch used equal inverters and powered up valid at tt with VREF at 0 V, so `clamp_free` read a trip of 0.753 V. The asymmetric devices fixed it.
 - A PMOS that switched the detector off once the latch had set removed the set drive while the latch was still flipping, and the `idle` run at tt stopped with 'timestep too small' at 1.28 ms. The detector now stays on. It draws a few picoamps at tt.
+- At slow_cold `sense` rises at about 40 mV/ms, so the latch crawls through its threshold. With an 8 um pull-up on okb the crawl drew about 110 nA of crowbar current, VOUT in the `powergood` bench sagged 11 mV through its 100 kohm source, and the run stopped with 'timestep too small' at 13.3 ms (and in 2 of 30 mismatch samples). The pull-up is now 40 um long, and `powergood` at slow_cold runs with all 30 samples.
 
 At slow_cold the hv copy of the reference passes only picoamps, so the latch sets about 8 ms after VREF has settled. Until then drive is held at VOUT and the VREF-free path alone limits VOUT, near 1.33 V. The `clamp_step` and `clamp_burst` benches wait until 25 ms for this and fail if the latch has not set.
 
@@ -32,4 +33,4 @@ Two clamp nodes rest on off-state devices. Every other node has an on device or 
 | sense, while VREF is low | xdet_sink, hv, W 22u, L 0.5u, VGS = 0 | 6.1 fA at 0.6 V | 0.6 fA |
 | vfree, below the trip | xfree_leak, lv, W 0.3u, L 4u, VGS = 0 | 1.37 pA at 0.2 V | 0.2 fA |
 
-The currents come from an operating point of the single devices at ss and 0 C. With gmin changed from 1e-15 to 1e-12 in copies of the slow_cold decks, `clamp_cold` (0.128 nA), `clamp_free` (1.3318 V), `clamp_burst_free` (held at 1.3282 V, 1.1855 V at the end) and `clamp_step` (regulation 1.2216 V, peak 1.3131 V, t90 1.77 us) printed the same figures to the digits shown.
+The currents come from an operating point of the single devices at ss and 0 C. With gmin changed from 1e-15 to 1e-12 in copies of the slow_cold decks, `clamp_cold` (0.204 nA), `clamp_free` (1.3318 V), `clamp_burst_free` (held at 1.3282 V, 1.1854 V at the end) and `clamp_step` (regulation 1.2229 V, peak 1.3145 V, t90 1.77 us) printed the same figures to the digits shown.

@@ -23,7 +23,7 @@ Two stack lengths were tried beside four. With three diodes (and the 30 um shunt
 | Corner | Regulation (V) | Peak (V) | t90 (us) | Final slope (mV/us) |
 |---|---|---|---|---|
 | tt | 1.1997 | 1.2674 | 1.55 | -0.0002 |
-| slow_cold | 1.2216 | 1.3131 | 1.77 | -0.00001 |
+| slow_cold | 1.2229 | 1.3145 | 1.77 | -0.00001 |
 | fast_hot | 1.1694 | 1.2455 | 1.92 | -0.0006 |
 
-The slow_cold peak keeps 7 mV and the fast_hot t90 keeps 0.08 us against the specification's limits. The slow_cold regulation level is high because VREF settles at 0.365 V there and CTAP sits at 0.293 of VOUT with PG high.
+The slow_cold peak keeps 5 mV and the fast_hot t90 keeps 0.08 us against the specification's limits. The slow_cold regulation level is high because VREF settles at 0.365 V there and CTAP sits at 0.293 of VOUT with PG high.

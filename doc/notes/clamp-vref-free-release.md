@@ -27,6 +27,6 @@ While it holds VOUT at fast_hot, the VREF-free path settles into a limit cycle o
 
 | Corner | Trip at 100 uA, 16 mV/us (V) | Held at 60 uA (V) | VOUT 1 ms after the burst (V) |
 |---|---|---|---|
-| tt | 1.413 | 1.389 | 1.345 |
-| slow_cold | 1.332 | 1.328 | 1.186 |
+| tt | 1.413 | 1.389 | 1.344 |
+| slow_cold | 1.332 | 1.328 | 1.185 |
 | fast_hot | 1.289 | 1.276 | 1.198 |
