@@ -10,7 +10,7 @@ The watch compared an hv NMOS on VREF (W/L 0.05) with the off-state leakage of a
 
 ## Fix
 
-"Reference valid" is now a latch. A copy of the reference current, from an hv NMOS on VREF, is mirrored onto `sense` against the off-state leakage of a matched hv NMOS 150 times wider. Because both devices are hv of the same length, their thresholds cancel and `sense` rises once VREF passes a fixed multiple of n UT, about 0.19 V at slow_cold and 0.27 V at fast_hot, at any VOUT. `sense` sets the latch, and only a VOUT power-up clears it. The latch powers up invalid because the pull-down on `ok` is a leaky lv NMOS and its pull-up a weak hv PMOS.
+"Reference valid" is now a latch. A copy of the reference current, from an hv NMOS on VREF, is mirrored onto `sense` against the off-state leakage of a matched hv NMOS 150 times wider. Because both devices are hv of the same length, their thresholds cancel and `sense` rises once VREF passes a fixed multiple of n UT, 0.17 to 0.18 V at slow_cold, 0.21 V at tt and 0.25 V at fast_hot, for VOUT from 0.8 to 1.3 V (DC sweep of the detector alone). `sense` sets the latch, and only a VOUT power-up clears it. The latch powers up invalid because the pull-down on `ok` is a leaky lv NMOS and its pull-up a weak hv PMOS.
 
 Two failures were met while building it:
 
@@ -23,6 +23,10 @@ At slow_cold the hv copy of the reference passes only picoamps, so the latch set
 ## Runs that show it
 
 `signoff sim signoff/vetrel.toml clamp_cold --corner CORNER` (VREF held at 0 V and then 0.2 V while VOUT ramps to 1.08 V) and `clamp_step` (latch state read before the step) at every corner. The figures are in `clamp-cold-start-hold.md` and `clamp-step-response.md`.
+
+## Open point
+
+At slow_cold the latch threshold (0.17 to 0.18 V) lies below the 0.2 V at which `clamp_cold` holds VREF. The bench passes there because `sense` needs longer than its 12 ms ramp to rise with only 25 mV of overdrive, so a reference stuck at 0.2 V for tens of milliseconds would set the latch and release drive. Raising the threshold by a wider sink or a smaller mirror ratio lowers the detector current at slow_cold and lengthens the set time further. This stands in `signoff/pending` as `clamp_latch_threshold`.
 
 ## Keepers and gmin
 
