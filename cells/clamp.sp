@@ -3,7 +3,7 @@
 
 * reference detector
 * A copy of the reference current is compared with the off-state leakage of a matched hv
-* device 150 times wider, so sense rises once VREF passes about 0.17 V (ss 0 C) to 0.25 V
+* device with 900 times its W/L, so sense rises once VREF passes about 0.17 V (ss 0 C) to 0.25 V
 * (ff 70 C) at any VOUT. At ss 0 C that takes about 8 ms after VREF settles.
 xdet_in det_mirror VREF VSS VSS sg13_hv_nmos w=0.3u l=6u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xdet_diode det_mirror det_mirror VOUT VOUT sg13_hv_pmos w=0.6u l=2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
