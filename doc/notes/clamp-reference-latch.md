@@ -10,7 +10,7 @@ The watch compared an hv NMOS on VREF (W/L 0.05) with the off-state leakage of a
 
 ## Fix
 
-"Reference valid" is now a latch. A copy of the reference current, from an hv NMOS on VREF, is mirrored onto `sense` against the off-state leakage of a matched hv NMOS with 900 times its W/L. Because both devices are hv of the same length, their thresholds cancel and `sense` rises once VREF passes a fixed multiple of n UT, 0.17 to 0.18 V at slow_cold, 0.21 V at tt and 0.25 V at fast_hot, for VOUT from 0.8 to 1.3 V (DC sweep of the detector alone). `sense` sets the latch, and only a VOUT power-up clears it. The latch powers up invalid because the pull-down on `ok` is a leaky lv NMOS and its pull-up a weak hv PMOS.
+"Reference valid" is now a latch. A copy of the reference current, from an hv NMOS on VREF, is mirrored onto `sense` against the off-state leakage of a matched hv NMOS with 900 times its W/L. Because both devices are hv, their thresholds largely cancel and `sense` rises once VREF passes a fixed multiple of n UT, 0.17 to 0.18 V at slow_cold, 0.21 V at tt and 0.25 V at fast_hot, for VOUT from 0.8 to 1.3 V (DC sweep of the detector alone). `sense` sets the latch, and only a VOUT power-up clears it. The latch powers up invalid because the pull-down on `ok` is a leaky lv NMOS and its pull-up a weak hv PMOS.
 
 Two failures were met while building it:
 
