@@ -9,8 +9,6 @@ cstore vout store 1n
 resr store 0 0.1
 
 * tolerances for nanoamp branches
-* The default abstol of 1 pA is coarse against branches of 100 pA. With reltol at 1e-4, about
-* one run in five stopped on 'timestep too small' at a PG edge; at 1e-5 none of 30 did.
 .option abstol=1e-15 trtol=1 reltol=1e-5
 
 * detector and clamp, CTAP broken at the amplifier input
@@ -19,14 +17,6 @@ resr store 0 0.1
 xpgood vout vref ctap ptap pg 0 pgood
 xclamp vout vref ctap_amp gate 0 clamp
 vinject ctap_amp ctap dc 0 ac 1
-
-* operating point guess
-* The detector has two stable states, so the solver is steered to the regulating state with
-* PG high.
-.nodeset v(vout)=1.21 v(pg)=1.21 v(xpgood.pgb)=0 v(xpgood.cout)=0.5 v(xpgood.div10)=1.21 v(vref)=0.356
-+ v(xpgood.kick)=0 v(xpgood.cbias)=0.8 v(xpgood.ctail)=0.6 v(xpgood.keep)=1.21 v(ctap)=0.363
-+ v(gate)=0.45 v(xclamp.drive)=0.8 v(xclamp.asource)=0.36 v(xclamp.adiode)=0.9
-+ v(xclamp.vref_low)=0 v(xclamp.vref_ok)=1.21 v(xclamp.free_gate)=1.21 v(xclamp.vfree)=0.2
 
 * mux inputs, estimated
 * The off transmission gates of testmux load VREF, PTAP and GATE with a few femtofarads.
@@ -39,8 +29,9 @@ xmux_gate gate 0 cparasitic c=3f
 .control
 set num_threads=1
 * Find the operating point by a 300 ms transient only. Plain iteration and gmin stepping land
-* in a false state at ss 0 C, and the loop there needs about 100 ms to settle.
-optran 0 0 0 100u 300m 0
+* in a false state at ss 0 C, and the loop there needs about 100 ms to settle. With steps of
+* 20 to 100 us the transient stopped on 'timestep too small' at one corner or another.
+optran 0 0 0 10u 300m 0
 foreach load 1e-6 300e-6
   alter ichain dc = $load
   op
