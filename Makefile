@@ -9,7 +9,7 @@ SIGNOFF_CONFIG := signoff/vetrel.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup test layout layout-png signoff check sweep-vout clean
+.PHONY: all setup test layout layout-png signoff check sweep-vout crossings vout-mismatch clean
 
 all: rtl
 
@@ -44,6 +44,23 @@ sweep-vout: all
 	signoff sim $(SIGNOFF_CONFIG) vout_sweep --corner tt --out build/vout_sweep
 	{ echo "Written by make sweep-vout: schematic, tt, -18 dBm, trim straps on VOUT"; \
 	  grep -v " run " build/vout_sweep/spec/vout_sweep/tt/command.log; } > doc/records/vout_sweep.txt
+
+# Recorded, not in CI: the block benches at the corner crossings
+CROSSINGS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ff_passives_wcs,ss_passives_bcs
+CROSSING_BENCHES := stage buffer drive mux_off por powergood startup board_ramp board_hold idle \
+	clamp_loop clamp_cold clamp_free clamp_step clamp_burst clamp_burst_free
+crossings: all layout
+	signoff sim doc/records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  -j 3 --out build/crossings > build/crossings.log 2>&1 || true
+	{ echo "Written by make crossings: signoff sim doc/records/crossings.toml, extracted chain and schematic blocks, corners $(CROSSINGS)"; \
+	  grep -E "^row|^[a-z_]+ [a-z_]+: " build/crossings.log; } > doc/records/crossings.txt
+
+# Recorded, not in CI: fixed-seed mismatch of VOUT held by the clamp at the chain's -6 dBm current
+vout-mismatch: all
+	signoff sim doc/records/mismatch.toml clamp_burst --samples 30 -j 4 --out build/vout_mismatch \
+	  > build/vout_mismatch.log 2>&1 || true
+	{ echo "Written by make vout-mismatch: signoff sim doc/records/mismatch.toml clamp_burst --samples 30, schematic"; \
+	  grep -E "^row|^clamp_burst " build/vout_mismatch.log; } > doc/records/vout_mismatch.txt
 
 clean:
 	rm -rf build

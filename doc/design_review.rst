@@ -82,3 +82,69 @@ Second review
      - Drains VOUT at high power
      - Each p-well sits on its device's gate and drain (the anode).
      - ``overvoltage`` figure ``vout_min_v``, row ``overvoltage_sag`` (at least 1.0 V).
+
+Review of the first cut
+-----------------------
+
+One reader went through the built cells, benches and pending list, with block runs of the detector and clamp on 1 nF at slow_cold and the quiescent states of the first clean-clone CI run. Rows 11 to 18 are that reader's. The rows after them were found while those were fixed, by the corner-crossing runs of ``make crossings`` and by drawing the chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11. The clamp amplifier's 0.3 nA tail slews its 0.5 pF drive node at under 1 mV/us, while -6 dBm lifts 1 nF by 34 mV/us, so VOUT passes 1.32 V before the shunt turns on.
+     - Breaks overvoltage on the board
+     - The shunt gate sits on a stack of four diodes fed by the driver, so the shunt current grows with about the fourth power of the driver current and a VOUT step reaches the driver in full through the drive capacitor (``doc/notes/clamp-step-response.md``).
+     - ``clamp_step`` rows ``clamp_step_peak``, ``clamp_step_catch`` and ``clamp_step_settling`` (60 uA step on 1 nF) and ``overvoltage`` rows at every corner.
+   * - 12. At slow_cold the reference watch stayed engaged with VREF settled, holding drive at VOUT; a 34 uA step took VOUT to 1.81 V. A VOUT step also re-armed the watch.
+     - Breaks overvoltage at slow_cold
+     - A reference-valid latch that only a VOUT power-up clears (``doc/notes/clamp-reference-latch.md``).
+     - ``clamp_step`` at slow_cold, which fails when the latch has not set; ``overvoltage`` at slow_cold from a charged state. The latch trips at VREF 0.17 to 0.18 V at slow_cold, below the 0.2 V that ``clamp_cold`` holds, which stays listed as ``clamp_latch_threshold``.
+   * - 13. After a burst the VREF-free path held the shunt on (free_gate pulled back only by a keeper) and VOUT fell to 0.59 V at slow_cold.
+     - Browns VOUT out at every reader pause
+     - A long hv PMOS load on free_gate and a falling-edge discharge of vfree (``doc/notes/clamp-vref-free-release.md``).
+     - ``clamp_burst`` and ``clamp_burst_free`` rows ``clamp_burst_release`` and ``clamp_burst_free_release`` (VOUT at least 1.0 V after the burst) at every corner.
+   * - 14. No deck set gmin, and keepers at 0 C pass about the default 1e-12 S.
+     - Figures set by the solver
+     - gmin = 1e-15 in the common options. The MOS models come through OSDI and do not take gmin, so only the kit's diodes saw it (``doc/notes/solver-gmin.md``).
+     - ``startup``, ``clamp_cold`` and ``clamp_free`` at slow_cold print the same figures at 1e-12 and 1e-15. ``drive`` on its real load no longer stops at slow_cold.
+   * - 15. ``overvoltage`` started from VOUT held at 1.20 V by an ideal source, which wound the fast_hot clamp up to 333 uA.
+     - Hides overvoltage at fast_hot
+     - The charged state is brought up from 1.6 V behind 2 Mohm, and the run starts from the level where the clamp holds VOUT, once VOUT drifts by less than 1 mV/ms.
+     - ``overvoltage`` at every corner.
+   * - 16. The power-good comparator (0.4 nA) switched 0.3 to 1 ms late, so at the board's -18 dBm ramp PG rose up to 55 mV late.
+     - Breaks PG on the board
+     - A 1 pF capacitor turns dVOUT/dt into bias for the comparator, so the late part stays near a fixed amount (``doc/notes/pgood-board-rate.md``).
+     - ``board_ramp`` rows ``powergood_board_rise`` and ``powergood_board_rise_mismatch`` at every corner. ``system_normal`` and the ``system_test`` rows stay open (``signoff/pending``).
+   * - 17. At -6 dBm the pad's ESD diode to VSS forward-biases on every cycle and injects substrate current that ngspice can't show.
+     - Risk to nanoamp nodes in silicon
+     - The drawn chain sits inside a grounded guard ring. The clamp is not drawn yet.
+     - ``overvoltage`` prints ``esd_peak_ma`` beside the RFIN peaks at every corner.
+   * - 18. At slow_cold, VOUT ramped to 0.90 V and held gave PG high after 1.7 ms, because PGB lagged VOUT and the hysteresis switch shorted part of the top unit.
+     - Early power-good
+     - PGB is an inverter output that follows VOUT with real current (``doc/notes/pgood-early-at-hold.md``).
+     - ``board_hold`` row ``powergood_board_hold`` at every corner.
+   * - The power-on reset released at 0.959 V of VDD12 with slow MOS at 0 C and bcs resistors.
+     - Misses ``por_release`` at a crossing
+     - Divider ratio from 0.55 to 0.57.
+     - ``por`` in ``make crossings`` (``doc/records/crossings.txt``).
+   * - With fast MOS at 70 C and wcs passives, the test drive's bench stopped on 'timestep too small' as the top stage's p-well forward-biased into VOUT.
+     - Bench stops at a crossing
+     - The drive bench integrates with trap (``doc/notes/drive-real-load.md``).
+     - ``drive`` in ``make crossings``.
+   * - The drawn chain brings 66 fF more to RFIN than its schematic, so the trim search sat at code 0.
+     - Costs sensitivity
+     - The tank's 74 fF fixed capacitor is gone (``doc/notes/tank-trim-range.md``).
+     - ``chain_input_capacitance`` in ``signoff/chain.toml``; the trim code printed by every RF bench.
+   * - ``make check`` piped ``signoff run`` into tee, so a SIGNOFF FAIL would have left CI green.
+     - Hides failures in CI
+     - The Makefile runs its recipes in bash with pipefail.
+     - CI's own exit status.
+   * - The whole-circuit RF runs cost 344 CPU minutes, which a 2-core machine can't finish within CI's limit.
+     - Blocks CI on a smaller machine
+     - Held runs simulate only the blocks with an RF node and subtract the DC draw of the rest (``doc/notes/rf-run-cost.md``).
+     - The README states the CPU minutes of the CI run.

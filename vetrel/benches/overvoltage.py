@@ -14,8 +14,9 @@ UNREFERENCED_VOLTS = 1.40
 # a supply of a few hundred nanoamps, as a chain well above sensitivity gives
 CHARGE_VOLTS = 1.6
 CHARGE_OHMS = 2e6
-CHARGE_END = 20e-3
-CHARGE_DRIFT = 1e-3
+CHARGE_END = 60e-3
+# V/s, which is mV/ms
+CHARGE_DRIFT = 1.0
 STORAGE = ["cstore vout esr 1n", "resr esr 0 0.1"]
 # forward current of the pad's ESD diode to VSS, anode on VSS
 ESD_CURRENT = "@d.xtank.xesdlow.diodevss_2kv[id]"
@@ -56,9 +57,9 @@ def charged(signoff, folder, name, code):
     values = ngspice.run("\n".join(lines) + "\n", folder, name, ["vout_early", "vout_late"])
     drift = (values["vout_late"] - values["vout_early"]) / 2e-3
     print(f"{name}: clamp holds VOUT at {values['vout_late']:.4f} V on {CHARGE_VOLTS} V behind {CHARGE_OHMS / 1e6:g} Mohm, "
-          f"drifting {drift * 1e3:.3f} mV/ms", flush=True)
+          f"drifting {drift:.3f} mV/ms", flush=True)
     if abs(drift) > CHARGE_DRIFT:
-        raise ngspice.SimulationError(f"{name}: VOUT still drifts by {drift * 1e3:.3f} mV/ms at the end of the charge")
+        raise ngspice.SimulationError(f"{name}: VOUT still drifts by {drift:.3f} mV/ms at the end of the charge")
     return raw.last_point(decks.quiescent_raw(folder, name))
 
 
@@ -139,7 +140,9 @@ def main():
 
     def unreferenced_case():
         state = held_state(signoff, folder, "held_up", code, UNREFERENCED_VOLTS)
-        return arrival(signoff, folder, "unreferenced", code, pairs, state, [("vref", 0.0)])
+        # Clear the reference and the clamp's reference-valid latch, as before the reference has started.
+        unstarted = [("vref", 0.0), ("xclamp.sense", 0.0), ("xclamp.ok", 0.0), ("xclamp.okb", UNREFERENCED_VOLTS)]
+        return arrival(signoff, folder, "unreferenced", code, pairs, state, unstarted)
 
     with ThreadPoolExecutor(2) as pool:
         charged_run = pool.submit(charged_case)

@@ -124,7 +124,13 @@ make check
 
 `make layout` draws the rectifier chain into `build/layout/chain.gds` and extracts it into `build/pex/chain.spice`, which every bench that uses `chain` simulates. `make layout-png` redraws `doc/chain_layout.png`. The chain has its own configuration, `signoff/chain.toml`, for DRC, the extraction and its input capacitance (`doc/notes/chain-layout.md`).
 
-While designing, run one bench at one corner, for example `signoff sim signoff/vetrel.toml powergood --corner tt`. `make sweep-vout` runs the recorded cold-start sweep of the net current against VOUT, which is too long for CI, and writes `doc/records/vout_sweep.txt`.
+While designing, run one bench at one corner, for example `signoff sim signoff/vetrel.toml powergood --corner tt`. Three recorded runs are too long for CI and write their results to `doc/records/`:
+
+| Target | Run | Record |
+|---|---|---|
+| `make sweep-vout` | Cold-start sweep of the net current against VOUT at tt | `vout_sweep.txt` |
+| `make crossings` | The block benches at six corner crossings (slow and cold at high supply, fast and hot at low supply, slow and hot, fast and cold, and passives at the opposite extreme from the MOS), from `doc/records/crossings.toml` | `crossings.txt` |
+| `make vout-mismatch` | 30 fixed-seed mismatch samples at each corner of VOUT held by the clamp while it sinks the chain's -6 dBm current (60 uA), from `doc/records/mismatch.toml` | `vout_mismatch.txt` |
 
 ## Layout of the project
 
