@@ -1,0 +1,23 @@
+# Corner crossings
+
+`make crossings` runs every block bench once at six corners that the specification's ranges allow but the signed-off corners don't cover, and writes `doc/records/crossings.txt`. The corners are in `doc/records/crossings.toml`: ss at 0 C with high supplies, ff at 70 C with low supplies, ss at 70 C, ff at 0 C, ff at 70 C with wcs passives and ss at 0 C with bcs passives.
+
+## Mended
+
+| Case | Figure | Fix |
+|---|---|---|
+| `por` at ss, 0 C, bcs passives | Release at 0.959 V of VDD12 against 0.95 V | The reset divider holds 0.57 of VDD12 instead of 0.55, so the release is 0.918 V there and 0.68 to 0.81 V at the signed-off corners |
+| `drive` at ff, 70 C, wcs passives | 'timestep too small' at `xchain.n14` with gear | The deck integrates with trap (`drive-real-load.md`) and reads 0.375 to 0.509 V over the crossings |
+
+## Still open
+
+These cases are listed under `corner_crossings` in `signoff/pending`, with the figures of the record.
+
+| Case | Figure | Limit |
+|---|---|---|
+| `board_ramp` at ss, 0 C, high supplies | PG never rose. The deck picks its ramp from the supply, so this corner ramps at the fast_hot rate of 1.63 mV/us with slow devices at 0 C | 0.92 to 1.08 V |
+| `clamp_loop` at ss, 70 C | No unity-gain crossing at either shunt current | at least 45 deg |
+| `clamp_cold` at ff, 0 C | 15.7 nA with VREF held at 0.2 V | at most 10 nA |
+| `clamp_free` at ff, 0 C and ss, 70 C | Trip at 1.550 V and 1.233 V | 1.25 to 1.45 V |
+
+`idle` reads 41.6 nA at ff, 70 C (pgood 26.1 nA, clamp 15.5 nA). The row holds at typical only, where it reads 2.0 nA, but the draw grows about 300 times from ss at 0 C to ff at 70 C because both blocks take their bias from a leakage-based reference.
