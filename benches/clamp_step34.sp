@@ -1,0 +1,64 @@
+shunt clamp catching a 34 uA step from its own regulation level, the chain near the clamp level
+
+* chain, a current-limited source with a 34 uA step
+* VOUT comes up from 0 V on 400 nA, as on the board, and the clamp finds its own level. At
+* slow_cold the reference-valid latch sets about 11 ms into the run, so the step waits until 25 ms.
+ichain 0 vout dc 0 pwl(0 0 10u 400n 25m 400n 25.0001m 34.4u)
+rchain vout 0 1g
+
+* storage capacitor with its ESR
+cstore vout store 1n
+resr store 0 0.1
+
+* tolerances for nanoamp branches
+.option abstol=1e-15 trtol=1 reltol=1e-5
+
+* supply sense for the clamp
+vsense_clamp vout vout_clamp 0
+
+* detector and clamp share VREF and CTAP
+xpgood vout vref ctap ptap pg 0 pgood
+xclamp vout_clamp vref ctap gate 0 clamp
+
+* mux in normal mode, tester rails off, and PG pad, estimated
+xmux vout vref ptap gate 0 0 0 0 0 mout 0 testmux
+xpg_pad pg 0 cparasitic c=100f
+
+.control
+set num_threads=1
+save vout vref i(vsense_clamp) xclamp.ok
+tran 1u 25.04m
+
+* state before the step
+meas tran vout_reg find v(vout) at=24.99m
+meas tran ishunt_reg find i(vsense_clamp) at=24.99m
+meas tran vref_reg find v(vref) at=24.99m
+meas tran ok_reg find v(xclamp.ok) at=24.99m
+echo "vout_reg_v = $&vout_reg"
+echo "vref_v = $&vref_reg"
+let clamp_reg_na = 1e9*ishunt_reg
+echo "clamp_reg_na = $&clamp_reg_na"
+
+* peak, time to 90% of the step in the shunt, and the final slope
+let t90 = -1
+let threshold = ishunt_reg + 30.6u
+meas tran t90 when i(vsense_clamp)=$&threshold rise=1 from=25m
+meas tran vout_peak max v(vout) from=25m to=25.04m
+meas tran vout_late find v(vout) at=25.03m
+meas tran vout_end find v(vout) at=25.04m
+if ok_reg < vout_reg - 0.1
+  echo "error: the reference-valid latch had not set before the step"
+else
+  if t90 < 0
+    echo "error: the shunt never carried 90% of the step"
+  else
+    let t90_us = (t90 - 25.00005m)*1e6
+    let slope = (vout_end - vout_late)/10
+    echo "vout_peak_v = $&vout_peak"
+    echo "t90_us = $&t90_us"
+    echo "slope_mv_us = $&slope"
+  end
+end
+.endc
+
+.end
