@@ -37,7 +37,7 @@ First review
    * - A VDD12 inverter through 30 fF leaves 67 mV at RFIN, so power-good never rises in test mode.
      - Blocks system_test
      - sg13_hv inverter on VDD33 into about 0.2 pF; counter saturates at 0xFFFF.
-     - ``drive`` at every corner (runs, with a stand-in load at RFIN). ``system_test`` runs but prints no figure yet. The logic case that holds PG low past 65,535 clocks is not built.
+     - ``drive`` at every corner on the real tank and chain. ``system_test`` runs but prints no figure yet. The logic case that holds PG low past 65,535 clocks is not built.
    * - A power-on reset at 1.0 V moves above the 1.08 V tester supply at slow_cold.
      - Breaks test mode
      - Release near 0.75 V, then 1 us of delay.
