@@ -53,9 +53,9 @@ A blank cell means that the corner is inside the range that the Status column re
 | Block | Contents | Supply |
 |---|---|---|
 | `tank_trim` | RFIN pad and ESD diodes, four binary cap_cmim branches (11 fF LSB) switched to VSS by sg13_lv NMOS whose gates are the TRIM pins | none |
-| `chain_stage`, `chain` | One diode-connected sg13_lv NMOS (W 8u, L 0.35u) in its own isolated p-well tied to its anode, deep n-well at VOUT, and a 0.25 pF cap_cmim. Sixteen stages, odd nodes coupled to RFIN | none |
+| `chain_stage`, `chain` | One diode-connected sg13_lv NMOS (W 8u, L 0.35u) in its own isolated p-well tied to its anode, deep n-well at VOUT, and a 0.25 pF cap_cmim. Sixteen stages, odd nodes coupled to RFIN, drawn in two rows inside a grounded guard ring (`doc/chain_layout.png`) | none |
 | `pgood` | Self-biased reference (VREF about 0.36 V), matched PMOS divider with taps PTAP and CTAP, hysteretic comparator whose bias grows with dVOUT/dt, output inverters | VOUT |
-| `clamp` | Amplifier comparing CTAP with VREF, held off until VREF is valid, driving an sg13_hv shunt; a VREF-free diode stack turns the shunt on above about 1.4 V | VOUT |
+| `clamp` | Amplifier comparing CTAP with VREF, held off by a reference-valid latch that only a VOUT power-up clears, driving an sg13_hv shunt through a stack of four diodes, so the shunt current grows with about the fourth power of the driver current. A VREF-free diode stack turns the shunt on between 1.29 and 1.41 V | VOUT |
 | `testdrive` | Tester clock gated by DRV, level-shifted, NMOS output stage on VDD33, 0.48 pF into RFIN | VDD33 |
 | `testmux` | Four sg13_hv transmission gates (VOUT, VREF, PTAP, GATE) with level shifters and a well switch on max(VOUT, VDD33) | VDD33 |
 | `testbuf` | Two-stage Miller follower on sg13_hv, PMOS input pair, drives ATEST into 20 pF | VDD33 |
