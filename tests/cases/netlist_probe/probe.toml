@@ -4,5 +4,5 @@ include = "signoff/vetrel.toml"
 
 [[bench]]
 name = "chain_probe"
-command = "python3 -m tests.netlist_probe.chain_probe"
+command = "python3 -m tests.cases.netlist_probe.chain_probe"
 cell = ["chain_stage", "chain"]

@@ -66,11 +66,11 @@ With the extracted chain, the tank bench reads 616.7 fF at RFIN with code 0 and 
 
 A command bench that names `chain_stage` and `chain` in `cell` gets both in `$SIGNOFF_NETLIST`. On the schematic, the chain's files bring a second copy of `chain_stage` after the listed one, and ngspice keeps the first and prints "redefinition of .subckt chain_stage, ignored". Both copies come from the same file, so nothing changed. The extracted chain is flat, so it brings no copy of `chain_stage` and the warning is gone.
 
-The probe bench `tests/netlist_probe` (a configuration that includes `signoff/vetrel.toml` and names both cells) shows this:
+The probe bench `tests/cases/netlist_probe` (a configuration that includes `signoff/vetrel.toml` and names both cells) shows this:
 
 | Run | chain definitions | chain_stage definitions | Redefinitions | Cin (fF) | Extracted wire `c.xdut.c1` (fF) |
 |---|---|---|---|---|---|
-| `signoff sim tests/netlist_probe/probe.toml chain_probe --corner tt` | 1, extracted | 1 | 0 | 294.59 | 2.544 |
+| `signoff sim tests/cases/netlist_probe/probe.toml chain_probe --corner tt` | 1, extracted | 1 | 0 | 294.59 | 1.674 |
 | the same with `--schematic` | 1 | 2 | 1 | | no such device, the run fails |
 
 So every bench of `signoff/vetrel.toml` that uses `chain` simulates the extraction, and a probe of an element that only the extraction holds fails on the schematic.
