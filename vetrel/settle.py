@@ -17,6 +17,10 @@ WINDOW_CYCLES = 100
 # below 0.1 nA, or below 0.5% of the output where that is larger.
 DRIFT_FLOOR = 0.1e-9
 DRIFT_SHARE = 5e-3
+# A run whose drift fell by less than a fifth is left to settle for twice as long, because what remains then
+# decays with the chain's own slow time constant, which no preset step reaches.
+STALL_SHARE = 0.8
+MAX_CYCLES = 1000
 
 
 @dataclass
@@ -97,13 +101,16 @@ def settle(make_deck, nodes, vout, folder, name, temp_c, cycles=250, runs=5, log
     presets = np.array([vout * index / count for index in range(1, count)])
     scale, previous, worth = 1.0, None, float("inf")
     for run in range(1, runs + 1):
+        if run > 1 and worth > STALL_SHARE * last_worth:
+            cycles = min(2 * cycles, MAX_CYCLES)
+        last_worth = worth
         wanted = ["iout"] + [f"{kind}{index}" for index in range(1, count) for kind in ("early", "late", "mean")]
         values = ngspice.run(make_deck(dict(zip(nodes, presets)), cycles), folder, f"{name}_{run}", wanted)
         drift = np.array([values[f"late{index}"] - values[f"early{index}"] for index in range(1, count)])
         node_currents = NODE_FARADS * drift / (WINDOW_CYCLES * PERIOD)
         output = values["iout"]
         worth = float(np.abs(node_currents).max())
-        log(f"{name} run {run}: output {output * 1e9:.3f} nA, largest node drift worth {worth * 1e9:.3f} nA")
+        log(f"{name} run {run}: {cycles} cycles, output {output * 1e9:.3f} nA, largest node drift worth {worth * 1e9:.3f} nA")
         if worth <= allowed_drift(output):
             return Settled(output, worth, run, values)
         means = np.array([0.0] + [values[f"mean{index}"] for index in range(1, count)] + [vout])
