@@ -15,38 +15,47 @@ Vetrel is a 920 MHz RF energy-harvesting front end for a battery-free sensor nod
 
 ## Results
 
-All figures below come from the CI run `bash .ci/run` in a fresh clone of the commit before this table was written, on 2026-12-22 (`signoff run signoff/vetrel.toml`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the Verilog-A model is not built. The run took 33 minutes on 8 cores and ran 53 RF transients: 41 settled runs of 250 cycles with VOUT held, 3 sizing runs of 250 cycles and 9 runs of 2,000 cycles. That is more than the 25 runs of the plan, because every held-VOUT figure needs two to four runs to settle its chain.
+The figures below come from the clean-clone CI run `bash .ci/run` of commit fb205f8 on 2026-12-23 (`signoff run` on `signoff/chain.toml` and `signoff/vetrel.toml`, both SIGNOFF OPEN, exit 0). The run took 33.6 minutes on 8 cores and 180 CPU minutes (user time of `.ci/run`), and ran 59 RF transients: 47 settled runs of 250 or 500 cycles with VOUT held, 3 sizing runs of 250 cycles, 6 `overvoltage` runs of 2,000 cycles and 3 `system` runs of up to 2,000 cycles. One RF cycle costs about 0.09 CPU s for tank, chain and test drive and 0.38 CPU s for the whole circuit (one core, tt, `doc/notes/rf-run-cost.md`).
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Net current at VOUT = 1.0 V, -18 dBm (nA) | at least 1 | 607.3 | 110.0 | 1634 | met |
-| Sensitivity at 1 nA net, test circuitry powered down (dBm) | at most -18 | -23.67 | | | met |
-| Sensitivity stretch (dBm) | at most -24 | -23.67 | | | missed, stretch |
-| Sensitivity lost to powered-down test circuitry (dB) | at most 0.5 | 0.06 | | | met |
-| Settled VOUT at -6 dBm (V) | at most 1.32 | 1.256 | 1.253 | 1.049 | met within the run, see settling |
-| VOUT slope after 2,000 cycles at -6 dBm (mV/us) | at most 0 | 33.5 | 32.6 | -22.4 | missed, open |
-| Lowest VOUT at -6 dBm (V) | at least 1.0 | 1.200 | 1.200 | 1.045 | met |
-| sg13_lv stress at -6 dBm (V) | at most 1.5 | 1.256 | 1.253 | 1.200 | met |
-| sg13_lv stress at -6 dBm, VREF not started (V) | at most 1.5 | 1.401 | no value | 1.400 | open at slow_cold |
-| Power-good rise (V) | 0.92 to 1.08 | 0.992 | 1.008 | 0.994 | met |
-| Power-good hysteresis (mV) | at least 50 | 99.1 | 123.7 | 92.7 | met |
-| Power-good rise, 30 samples, mean +-3 sigma (V) | 0.92 to 1.08 | | 0.965 to 1.037 over all corners | | met |
-| Power-good hysteresis, 30 samples, mean -3 sigma (mV) | at least 50 | | 89.7 lowest | | met |
-| Start-up rise (V) | 0.92 to 1.08 | 1.004 | 1.056 | 0.995 | met |
-| Detector and clamp at VOUT = 1.0 V (nA) | at most 20 | 1.69 | | | met |
-| Clamp loop phase margin (deg) | at least 45 | | | 53.2 lowest | met |
-| Clamp current in cold start, VREF down (nA) | at most 10 | | | 2.22 highest | met |
-| Clamp trip with VREF at 0 (V) | 1.25 to 1.45 | 1.536 | | 1.407 | missed, open |
-| Buffer error, ATEST - VOUT (mV) | within 10 | -0.25 | -0.36 | -0.18 | met |
-| Buffer error with 3-sigma offset (mV) | within 10 | | -3.24 to 2.97 over all corners | | met |
-| Buffer phase margin (deg) | at least 55 | | | 64.7 lowest | met |
-| Test drive amplitude at RFIN (V) | at least 0.3 | | 0.430 | | met, stand-in RFIN load |
-| Power-on reset release (V of VDD12) | at most 0.95 | | 0.849 | | met |
-| Whole circuit, normal mode, PG rise (V) | 0.92 to 1.08 | no value | | | open |
-| Whole circuit, test mode, count and output resistance | 2 cycles, 5% | no value | | | open |
+The chain is drawn, and every row whose bench uses `chain` (sensitivity, overvoltage, system, test drive) ran on its extracted netlist. signoff labels those figures "schematic" because the other blocks of the same run are schematics. The clamp and the other blocks are not drawn yet. The Verilog-A model, the controller's bench and its flow are not built.
 
-A blank cell means that the corner is inside the range that the Status column reports, or that the row is judged at tt only. The chain has been drawn since that run, and `doc/notes/chain-layout.md` gives its figures on the extraction. `signoff/pending` lists every open row with its reason, and `doc/notes/` explains each design failure met so far.
+| Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Net current at VOUT = 1.0 V, -18 dBm (nA) | at least 1 | 482.5 | 76.72 | 1463.8 | extracted chain | met |
+| Sensitivity at 1 nA net, test circuitry powered down (dBm) | at most -18 | -23.21 | | | extracted chain | met |
+| Sensitivity stretch (dBm) | at most -24 | -23.21 | | | extracted chain | missed, stretch |
+| Sensitivity lost to powered-down test circuitry (dB) | at most 0.5 | -0.056 | | | extracted chain | met |
+| VOUT at the end of 2,000 cycles at -6 dBm (V) | at most 1.32 | 1.258 | 1.274 | 1.240 | extracted chain | met within the run, see settling |
+| VOUT slope after 2,000 cycles at -6 dBm (mV/us) | at most 0 | 19.55 | 30.30 | 25.99 | extracted chain | missed, open |
+| Lowest VOUT at -6 dBm (V) | at least 1.0 | 1.208 | 1.222 | 1.183 | extracted chain | met |
+| sg13_lv stress at -6 dBm (V) | at most 1.5 | 1.266 | 1.283 | 1.248 | extracted chain | met |
+| sg13_lv stress at -6 dBm, VREF not started (V) | at most 1.5 | 1.411 | 1.482 | 1.411 | extracted chain | met |
+| Pad ESD diode to VSS, peak forward current at -6 dBm (mA) | printed | 0.169 | 0.176 | 0.164 | extracted chain | |
+| Power-good rise (V) | 0.92 to 1.08 | 0.998 | 1.011 | 0.978 | schematic | met |
+| Power-good hysteresis (mV) | at least 50 | 96.3 | 107.5 | 92.3 | schematic | met |
+| Power-good rise, 30 samples, mean +-3 sigma (V) | 0.92 to 1.08 | 0.970 to 1.023 | 0.983 to 1.036 | 0.950 to 1.005 | schematic | met |
+| Power-good hysteresis, 30 samples, mean -3 sigma (mV) | at least 50 | 93.0 | 103.5 | 89.5 | schematic | met |
+| Power-good rise at the board's -18 dBm ramp (V) | 0.92 to 1.08 | 1.019 | 1.030 | 0.990 | schematic | met |
+| The same, 30 samples, mean +-3 sigma (V) | 0.92 to 1.08 | 0.989 to 1.045 | 1.000 to 1.056 | 0.961 to 1.016 | schematic | met |
+| PG while VOUT holds at 0.90 V for 5 ms (mV) | at most 200 | 0.23 | 0.43 | 0.26 | schematic | met |
+| Start-up rise (V) | 0.92 to 1.08 | 1.006 | 1.032 | 0.978 | schematic | met |
+| Detector and clamp at VOUT = 1.0 V (nA) | at most 20 | 1.99 | | | schematic | met |
+| Clamp loop phase margin, light and full shunt (deg) | at least 45 | 84.8 | 87.6 | 54.4 | schematic | met |
+| Clamp, 60 uA step: peak VOUT (V) and time to 90% (us) | 1.32 and 2 | 1.276, 1.55 | 1.316, 1.77 | 1.259, 1.84 | schematic | met |
+| Clamp, 34 uA step: time to 90% (us) | at most 1.5 | 2.31 | 2.57 | 2.65 | schematic | missed, open |
+| VOUT 1 ms after a burst, VREF started / held at 0 (V) | at least 1.0 | 1.136 / 1.273 | 1.174 / 1.258 | 1.084 / 1.195 | schematic | met |
+| Clamp current in cold start, VREF down (nA) | at most 10 | 1.32 | 0.21 | 9.30 | schematic | met |
+| Clamp trip with VREF at 0 (V) | 1.25 to 1.45 | 1.413 | 1.332 | 1.289 | schematic | met |
+| Buffer error, ATEST - VOUT (mV) | within 10 | -0.25 | -0.36 | -0.18 | schematic | met |
+| Buffer error with 3-sigma offset (mV) | within 10 | -3.18 to 2.90 | -3.24 to 2.86 | -3.19 to 2.97 | schematic | met |
+| Buffer phase margin (deg) | at least 55 | 76.9 | 83.3 | 64.7 | schematic | met |
+| Test drive amplitude at RFIN (V) | at least 0.3 | 0.447 | 0.425 | 0.456 | extracted chain | met |
+| Power-on reset release (V of VDD12) | at most 0.95 | 0.733 | 0.814 | 0.683 | schematic | met |
+| Chain input capacitance (fF) | at most 310 | 294.6 | 296.0 | 293.7 | extracted | met |
+| Whole circuit, normal mode, PG rise (V) | 0.92 to 1.08 | no value | no value | no value | extracted chain | open |
+| Whole circuit, test mode, count and output resistance | 2 cycles, 5% | no value | no value | no value | extracted chain | open |
 
+A blank cell means that the row is judged at tt only. `system` charges a storage capacitor scaled to 0.5 to 6.5 pF, so that VOUT ramps hundreds of times faster than on the board's 1 nF, and PG does not rise within the run at that ramp (`doc/notes/pgood-fast-ramp.md`). The board's own ramp is covered by the board-rate rows above. The chain is drawn with zero DRC errors. signoff's LVS can't read the kit's isolbox, so the match of the project's extraction against the schematic stands in for it and catches the planted missing well tie (`doc/notes/chain-layout.md`). `signoff/pending` lists every open row with its reason, and `doc/notes/` explains each design failure met so far.
 
 ## Blocks
 
@@ -103,7 +112,7 @@ For example, 0x78 turns on the drive, buffer and mux on VOUT and starts the coun
 
 ## How the benches work
 
-The RF benches (`sensitivity`, `sens_search`, `overvoltage`, `system`) are Python command benches under `vetrel/benches/`. Each one chooses its trim code, runs a quiescent transient in which VOUT ramps up with no carrier so that the reference starts as it does on the board, and presets the RF run from it. A run with VOUT held iterates the chain's presets with a Newton step on the measured node drifts until no node drifts by more than 0.1 nA worth of current, or 0.5% of the output where that is larger. RF runs use `method=trap` with a maximum step of T/100, because gear integration changed the rectified current with the step (`doc/notes/chain-gear-integration.md`).
+The RF benches (`sensitivity`, `sens_search`, `overvoltage`, `system`) are Python command benches under `vetrel/benches/`. Each one chooses its trim code, runs a quiescent transient in which VOUT ramps up with no carrier so that the reference starts as it does on the board, and presets the RF run from it. A run with VOUT held iterates the chain's presets with a Newton step on the measured node drifts until no node drifts by more than 0.1 nA worth of current, or 0.5% of the output where that is larger, and a run whose drift stalls is run again twice as long. RF runs use `method=trap` with a maximum step of T/100, because gear integration changed the rectified current with the step (`doc/notes/chain-gear-integration.md`).
 
 With VOUT held by the bench, the blocks supplied from VOUT alone (`pgood`, `clamp`, `testmux`, `testbuf`, `testio`) see no RF, so a held run simulates at RF only `tank_trim`, `chain` and `testdrive`, and subtracts the draw of the other blocks, which it reads at the end of the quiescent transient of the whole circuit. This gives the same net current as the whole circuit within 0.1 nA at a quarter of the cost (`doc/notes/rf-run-cost.md`). `overvoltage` lets VOUT move, so it simulates tank, chain, test drive, detector and clamp together, and `system` simulates the whole circuit. In normal mode the controller is unpowered, so the normal-mode RF runs tie its outputs to VSS instead of running d_cosim.
 
