@@ -76,28 +76,23 @@ def test_settle_stops_when_drift_is_small(tmp_path, monkeypatch):
     assert result.runs == 1 and calls == ["t_1"]
 
 
-def test_settle_reports_drift_it_could_not_remove(tmp_path, monkeypatch):
-    def fake_run(deck, folder, name, wanted):
-        values = {"iout": 5e-9}
-        for index in (1, 2):
-            values.update({f"early{index}": 0.3, f"late{index}": 0.31, f"mean{index}": 0.3})
-        return values
+def drifting_run(deck, folder, name, wanted):
+    """A run whose nodes drift by 10 mV every time."""
+    values = {"iout": 5e-9}
+    for index in (1, 2):
+        values.update({f"early{index}": 0.3, f"late{index}": 0.31, f"mean{index}": 0.3})
+    return values
 
-    monkeypatch.setattr(settle.ngspice, "run", fake_run)
+
+def test_settle_reports_drift_it_could_not_remove(tmp_path, monkeypatch):
+    monkeypatch.setattr(settle.ngspice, "run", drifting_run)
     result = settle.settle(lambda presets, cycles: "", ["a", "b"], 1.0, tmp_path, "t", 27.0, runs=2, log=lambda text: None)
     assert result.runs == 2 and result.drift_worth > settle.allowed_drift(5e-9)
 
 
 def test_settle_runs_longer_when_drift_stalls(tmp_path, monkeypatch):
     cycles_seen = []
-
-    def fake_run(deck, folder, name, wanted):
-        values = {"iout": 5e-9}
-        for index in (1, 2):
-            values.update({f"early{index}": 0.3, f"late{index}": 0.31, f"mean{index}": 0.3})
-        return values
-
-    monkeypatch.setattr(settle.ngspice, "run", fake_run)
+    monkeypatch.setattr(settle.ngspice, "run", drifting_run)
     settle.settle(lambda presets, cycles: cycles_seen.append(cycles) or "", ["a", "b"], 1.0, tmp_path, "t", 27.0,
                   runs=4, log=lambda text: None)
     assert cycles_seen == [250, 250, 500, 1000]

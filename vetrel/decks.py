@@ -115,13 +115,14 @@ QUIESCENT_RAMP = 2e-3
 QUIESCENT_END = 10e-3
 
 
-def quiescent(signoff, folder, name, code, vout, with_test=True):
+def quiescent(signoff, folder, name, code, vout, with_test=True, body=None):
     """Every node voltage after VOUT has ramped up slowly with no RF and the detector has started.
 
     The RF decks preset every node from it. An operating point of the whole circuit alone fails at slow_cold, and a
-    start-up inside an RF run would take milliseconds of RF cycles.
+    start-up inside an RF run would take milliseconds of RF cycles. body replaces the circuit of circuit().
     """
-    body, _ = circuit(signoff, straps(code), with_test)
+    if body is None:
+        body, _ = circuit(signoff, straps(code), with_test)
     lines = head(f"quiescent state at VOUT = {vout} V", signoff)
     lines += [".option method=gear reltol=1e-5 abstol=1e-15 trtol=1"] + body + rf.antenna_lines(None)
     lines += [f"vhold vout 0 pwl(0 0 {QUIESCENT_RAMP:g} {vout})", f".tran 1u {QUIESCENT_END:g} 0 20u",

@@ -99,9 +99,9 @@ def settle(make_deck, nodes, vout, folder, name, temp_c, cycles=250, runs=5, log
     """
     count = len(nodes) + 1
     presets = np.array([vout * index / count for index in range(1, count)])
-    scale, previous, worth = 1.0, None, float("inf")
+    scale, previous, worth, last_worth = 1.0, None, float("inf"), float("inf")
     for run in range(1, runs + 1):
-        if run > 1 and worth > STALL_SHARE * last_worth:
+        if worth > STALL_SHARE * last_worth:
             cycles = min(2 * cycles, MAX_CYCLES)
         last_worth = worth
         wanted = ["iout"] + [f"{kind}{index}" for index in range(1, count) for kind in ("early", "late", "mean")]

@@ -63,17 +63,6 @@ def charged(signoff, folder, name, code):
     return raw.last_point(decks.quiescent_raw(folder, name))
 
 
-def held_state(signoff, folder, name, code, vout):
-    """VOUT held by the bench, for the case with the reference not started."""
-    body, _ = circuit(code)
-    lines = decks.head(f"held state at VOUT = {vout} V", signoff)
-    lines += [".option method=gear reltol=1e-5 abstol=1e-15 trtol=1"] + body + rf.antenna_lines(None)
-    lines += [f"vhold vout 0 pwl(0 0 {decks.QUIESCENT_RAMP:g} {vout})", f".tran 1u {decks.QUIESCENT_END:g} 0 20u",
-              ".control", "run", "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", folder, name)
-    return raw.last_point(decks.quiescent_raw(folder, name))
-
-
 def deck(signoff, code, pairs, state, presets=(), charging=False):
     body, nodes = circuit(code)
     vout = state["vout"]
@@ -139,7 +128,7 @@ def main():
                        charging=True)
 
     def unreferenced_case():
-        state = held_state(signoff, folder, "held_up", code, UNREFERENCED_VOLTS)
+        state = decks.quiescent(signoff, folder, "held_up", code, UNREFERENCED_VOLTS, body=circuit(code)[0])
         # Clear the reference and the clamp's reference-valid latch, as before the reference has started.
         unstarted = [("vref", 0.0), ("xclamp.sense", 0.0), ("xclamp.ok", 0.0), ("xclamp.okb", UNREFERENCED_VOLTS)]
         return arrival(signoff, folder, "unreferenced", code, pairs, state, unstarted)
