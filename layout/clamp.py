@@ -1,0 +1,402 @@
+# Shunt clamp layout
+
+import os
+
+import pya
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal2": (10, 0), "psd": (14, 0),
+    "via1": (19, 0), "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0), "thickox": (44, 0), "via3": (49, 0),
+    "metal4": (50, 0), "metal3_text": (30, 25),
+}
+VIAS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4")}
+
+# Sizes as in cells/clamp.sp. Strips run left to right across the fingers, one gate net a finger.
+# kind, w, l, fingers, strip nets, gate nets
+DEVICES = {
+    # reference detector
+    "det_in": ("nmosHV", 0.3, 6.0, 1, "VSS det_mirror", "VREF"),
+    "det_diode": ("pmosHV", 0.6, 2.0, 1, "VOUT det_mirror", "det_mirror"),
+    "det_mirror": ("pmosHV", 0.3, 2.0, 1, "VOUT sense", "det_mirror"),
+    "det_sink": ("nmosHV", 22.0, 0.5, 4, "VSS sense VSS sense VSS", "VSS"),
+    # reference-valid latch
+    "set": ("nmos", 0.3, 0.5, 1, "VSS okb", "sense"),
+    "keepb_p": ("pmos", 0.15, 40.0, 1, "VOUT okb", "ok"),
+    "keepb_n": ("nmosHV", 0.3, 1.0, 1, "VSS okb", "ok"),
+    "ok_p": ("pmosHV", 0.3, 4.0, 1, "VOUT ok", "okb"),
+    "ok_n": ("nmos", 0.15, 2.0, 1, "VSS ok", "okb"),
+    "okb_cap": ("pmosHV", 4.0, 4.0, 2, "VOUT okb VOUT", "VOUT"),
+    "ok_cap": ("nmosHV", 2.0, 2.0, 1, "VSS VSS", "ok"),
+    # error amplifier, pair and load interdigitated ABBA (A on the reference side)
+    "tail": ("nmosHV", 4.0, 2.0, 2, "VSS asource VSS", "VREF"),
+    "pair": ("nmos", 4.0, 2.0, 4, "adiode asource drive asource adiode", "VREF CTAP CTAP VREF"),
+    "load": ("pmos", 4.0, 2.0, 4, "adiode VOUT drive VOUT adiode", "adiode"),
+    "hold": ("pmos", 0.3, 0.5, 1, "VOUT drive", "ok"),
+    "hold_cap": ("nmosHV", 12.0, 12.0, 2, "VSS VSS VSS", "drive"),
+    "driver": ("pmos", 2.0, 0.5, 1, "VOUT GATE", "drive"),
+    # gate stack, each diode in an isolated p-well
+    "stack4": ("nmos", 1.0, 0.5, 1, "stack3 GATE", "GATE"),
+    "stack3": ("nmos", 1.0, 0.5, 1, "stack2 stack3", "stack3"),
+    "stack2": ("nmos", 1.0, 0.5, 1, "stack1 stack2", "stack2"),
+    "stack1": ("nmos", 1.0, 0.5, 1, "VSS stack1", "stack1"),
+    # shunt
+    "shunt": ("nmosHV", 15.0, 0.45, 3, "VSS VOUT VSS VOUT", "GATE"),
+    # VREF-free path
+    "free1": ("pmosHV", 6.0, 1.0, 2, "VOUT free1 VOUT", "free1"),
+    "free2": ("pmosHV", 6.0, 1.0, 2, "free1 free2 free1", "free2"),
+    "free3": ("pmosHV", 6.0, 1.0, 2, "free2 vfree free2", "vfree"),
+    "free_leak": ("nmos", 0.3, 4.0, 1, "VSS vfree", "VSS"),
+    "free_pull": ("nmosHV", 4.0, 1.0, 2, "VSS free_gate VSS", "vfree"),
+    "free_load": ("pmosHV", 0.15, 40.0, 1, "VOUT free_gate", "VSS"),
+    "free_inject": ("pmos", 4.0, 1.0, 2, "VOUT GATE VOUT", "free_gate"),
+    "fall_cap": ("nmosHV", 2.0, 4.0, 1, "fall fall", "VOUT"),
+    "fall_diode": ("nmos", 0.3, 1.0, 1, "VSS fall", "fall"),
+    "fall_pull": ("nmos", 0.3, 2.0, 1, "fall vfree", "VSS"),
+}
+PORTS = ["VOUT", "VREF", "CTAP", "GATE", "VSS"]
+
+GAP = 1.2           # between devices of one row
+GROUP_GAP = 3.0     # between thick- and thin-oxide groups, and between n-wells of other nets
+TRACK_PITCH = 0.6
+WIDE = {"VOUT": 0.8, "VSS": 0.8, "GATE": 0.5}
+TAP_WIDTH = 0.6
+RING_WIDTH = 1.0
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+top = layout.create_cell("clamp")
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, name, x, y, half):
+    box(cell, name, x - half, y - half, x + half, y + half)
+
+
+def via(cell, name, x, y):
+    """One via with pads large enough to stand alone (M2.d, M3.d)."""
+    square(cell, name, x, y, 0.095)
+    for metal in VIAS[name]:
+        square(cell, metal, x, y, 0.155 if metal == "metal1" else 0.2)
+
+
+def contacts(cell, x1, y1, x2, y2):
+    """Contacts on a 0.36 um pitch along a tap strip."""
+    if x2 - x1 > y2 - y1:
+        x, y = x1 + 0.1, (y1 + y2) / 2
+        while x + 0.26 <= x2:
+            square(cell, "cont", x + 0.08, y, 0.08)
+            x += 0.36
+    else:
+        x, y = (x1 + x2) / 2, y1 + 0.1
+        while y + 0.26 <= y2:
+            square(cell, "cont", x, y + 0.08, 0.08)
+            y += 0.36
+
+
+def tap(cell, x1, y1, x2, y2, p_type):
+    box(cell, "activ", x1, y1, x2, y2)
+    box(cell, "metal1", x1, y1, x2, y2)
+    if p_type:
+        box(cell, "psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    contacts(cell, x1, y1, x2, y2)
+
+
+def pcell(kind, w, l, fingers):
+    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(fingers)})
+    if cell is None:
+        raise SystemExit(f"clamp.py: the kit's PCell library gave no {kind}; set KLAYOUT_PATH to the kit's klayout folder")
+    return cell
+
+
+def boxes(cell, name):
+    found = {(shape.bbox().left, shape.bbox().bottom, shape.bbox().right, shape.bbox().top)
+             for shape in cell.each_shape(layer[name])}
+    return [pya.Box(*corners).to_dtype(layout.dbu) for corners in sorted(found)]
+
+
+class Device:
+    """One kit device with its gate heads and pins, drawn in its own cell with the pins below it (y < 0)."""
+
+    def __init__(self, name, well=None, isolated=False):
+        kind, w, l, fingers, strips, gates = DEVICES[name]
+        self.name, self.l, self.well, self.isolated = name, l, well, isolated
+        self.strip_nets = strips.split()
+        gates = gates.split()
+        self.gate_nets = gates * fingers if len(gates) == 1 else gates
+        self.body = pcell(kind, w, l, fingers)
+        self.strips = boxes(self.body, "metal1")
+        self.fingers = boxes(self.body, "gatpoly")
+        if len(self.strips) != fingers + 1 or len(self.fingers) != fingers or len(self.strip_nets) != fingers + 1:
+            raise SystemExit(f"clamp.py: {name} has {len(self.strips)} strips and {len(self.fingers)} fingers")
+        self.activ = self.body.dbbox_per_layer(layer["activ"])
+        poly = self.body.dbbox_per_layer(layer["gatpoly"])
+        self.head = (poly.bottom - 0.30, poly.bottom)
+        self.far = poly.top
+        self.left, self.right = self.activ.left - 0.8, self.activ.right + 0.8
+        if isolated:
+            self.tie = (self.far + 0.3, self.far + 0.7)
+            self.interior = pya.DBox(self.activ.left - 0.9, self.head[0] - 0.2, self.activ.right + 0.7, self.tie[1] + 0.7)
+            self.left, self.right = self.interior.left - 1.05, self.interior.right + 1.05
+        self.cell = layout.create_cell(f"clamp_{name}")
+
+    def draw(self, to_tap, tap_nets):
+        """Draw the device; returns its pins as (x, y, net) in its own frame."""
+        cell = self.cell
+        cell.insert(pya.DCellInstArray(self.body.cell_index(), pya.DTrans()))
+        pins = []
+
+        # join each run of fingers on one gate net under one poly head
+        head_y = sum(self.head) / 2
+        start = 0
+        for index in range(1, len(self.fingers) + 1):
+            if index < len(self.fingers) and self.gate_nets[index] == self.gate_nets[start]:
+                continue
+            run = self.fingers[start:index]
+            x1, x2 = run[0].left, run[-1].right
+            if self.l >= 1.0:
+                pin_x = run[(len(run) - 1) // 2].center().x
+            elif start == 0:
+                pin_x = self.activ.left - 0.5
+                x1 = pin_x - 0.15
+            else:
+                raise SystemExit(f"clamp.py: {self.name} splits short gates into runs")
+            box(cell, "gatpoly", x1, self.head[0], x2, self.head[1])
+            square(cell, "cont", pin_x, head_y, 0.08)
+            square(cell, "metal1", pin_x, head_y, 0.155)
+            pins.append((pin_x, head_y, self.gate_nets[start]))
+            start = index
+
+        # tie an isolated p-well or an own n-well to the source strip
+        if self.isolated:
+            tap(cell, self.activ.left, self.tie[0], self.activ.right, self.tie[1], p_type=True)
+            to_tap, tap_nets = self.tie[0] + 0.1, {self.strip_nets[0]}
+            well = pcell_isolbox(self.interior)
+            cell.insert(pya.DCellInstArray(well.cell_index(), pya.DTrans(self.interior.left, self.interior.bottom)))
+            pins.append((self.interior.right + 0.54, self.interior.bottom - 0.54, "VOUT"))
+        elif self.well and self.well != "VOUT":
+            tie = (to_tap, to_tap + TAP_WIDTH)
+            tap(cell, self.activ.left, tie[0], self.activ.right, tie[1], p_type=False)
+            box(cell, "nwell", self.activ.left - 0.8, self.head[0] - 0.3, self.activ.right + 0.8, tie[1] + 0.5)
+            to_tap, tap_nets = tie[0] + 0.1, {self.well}
+
+        # take every strip to its pin, and tap-net strips to the tap strip too
+        for strip, net in zip(self.strips, self.strip_nets):
+            x = strip.center().x
+            if net in tap_nets:
+                box(cell, "metal1", strip.left, strip.top - 0.1, strip.right, to_tap)
+            if net not in tap_nets or net != "VSS" or self.isolated:
+                y = strip.bottom + 0.155
+                square(cell, "metal1", x, y, 0.155)
+                pins.append((x, y, net))
+        return pins
+
+
+def pcell_isolbox(interior):
+    length, width = round(interior.width() + 2.1, 2), round(interior.height() + 2.1, 2)
+    cell = layout.create_cell("isolbox", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "cont_ring": "O"})
+    if cell is None:
+        raise SystemExit("clamp.py: the kit's PCell library gave no isolbox")
+    return cell
+
+
+class Segment:
+    """Devices of one oxide and one well, side by side in a row."""
+
+    def __init__(self, row, thick, well=None, isolated=False, ring=False):
+        self.row, self.thick, self.well, self.isolated, self.ring = row, thick, well, isolated, ring
+
+        # Drop a ringed or isolated device away from the channel, to make room for its ring.
+        self.drop = 2.2 if ring else 1.6 if isolated else 0.0
+        self.devices = []
+
+    def add(self, *names):
+        for name in names:
+            well = self.well if self.well != "own" else DEVICES[name][4].split()[0]
+            self.devices.append(Device(name, well, self.isolated))
+
+
+# rows of segments, top row above the channel with its pins facing down
+TOP, BOTTOM = "top", "bottom"
+segments = {
+    "top_thick": Segment(TOP, True, well="VOUT"),
+    "top_thin": Segment(TOP, False, well="VOUT"),
+    "top_own": Segment(TOP, True, well="own"),
+    "bottom_thick": Segment(BOTTOM, True),
+    "bottom_thin": Segment(BOTTOM, False),
+    "bottom_isolated": Segment(BOTTOM, False, isolated=True),
+    "bottom_shunt": Segment(BOTTOM, True, ring=True),
+}
+
+
+# device groups
+
+def detector():
+    segments["top_thick"].add("det_diode", "det_mirror")
+    segments["bottom_thick"].add("det_in", "det_sink")
+
+
+def latch():
+    segments["top_thick"].add("ok_p", "okb_cap")
+    segments["top_thin"].add("keepb_p")
+    segments["bottom_thick"].add("keepb_n", "ok_cap")
+    segments["bottom_thin"].add("set", "ok_n")
+
+
+def amplifier():
+    segments["top_thin"].add("load", "hold")
+    segments["bottom_thin"].add("pair")
+    segments["bottom_thick"].add("tail", "hold_cap")
+
+
+def driver():
+    segments["top_thin"].add("driver")
+    segments["bottom_isolated"].add("stack4", "stack3", "stack2", "stack1")
+
+
+def shunt():
+    segments["bottom_shunt"].add("shunt")
+
+
+def vref_free():
+    segments["top_thick"].add("free1", "free_load")
+    segments["top_own"].add("free2", "free3")
+    segments["top_thin"].add("free_inject")
+    segments["bottom_thick"].add("free_pull", "fall_cap")
+    segments["bottom_thin"].add("free_leak", "fall_diode", "fall_pull")
+
+
+for group in (detector, latch, amplifier, driver, shunt, vref_free):
+    group()
+missing = set(DEVICES) - {device.name for segment in segments.values() for device in segment.devices}
+if missing:
+    raise SystemExit(f"clamp.py: devices not placed: {' '.join(sorted(missing))}")
+
+# place each row left to right, with wider gaps between segments and between separate wells
+places = {}
+extent = {}
+for row in (TOP, BOTTOM):
+    x = 0.0
+    for segment in (s for s in segments.values() if s.row == row):
+        if not segment.devices:
+            continue
+        start = x
+        for device in segment.devices:
+            own = segment.well == "own" or segment.isolated or segment.ring
+            places[device.name] = x - device.left + (1.5 if segment.ring else 0.0)
+            x += device.right - device.left + (GROUP_GAP if own else GAP) + (3.0 if segment.ring else 0.0)
+        extent[id(segment)] = (start, x - GAP)
+        x += GROUP_GAP
+    extent[row] = x
+
+# set the channel's height by its tracks
+nets = []
+for device in (d for s in segments.values() for d in s.devices):
+    for net in device.strip_nets + device.gate_nets + (["VOUT"] if device.isolated or device.well else []):
+        if net not in nets:
+            nets.append(net)
+tracks = {}
+cursor = 0.8
+for net in nets:
+    width = WIDE.get(net, 0.3)
+    tracks[net] = (cursor + width / 2, width)
+    cursor += width + 0.3
+CHANNEL = cursor + 0.5
+print(f"clamp.py: {len(DEVICES)} devices, {len(tracks)} channel tracks, channel {CHANNEL:.1f} um")
+
+# tap strips, a common one for each row and the own wells' at the same height
+# Keep the tap strips 1.3 um beyond the gates, so that the thick-oxide marker stays 0.27 um off them (TGO.b).
+top_tap = CHANNEL + 0.5 + max(d.far - d.head[0] for s in segments.values() if s.row == TOP for d in s.devices) + 1.3
+bottom_tap = -0.5 - max((d.interior.top + 2.0 if d.isolated else d.far) - d.head[0] + s.drop
+                        for s in segments.values() if s.row == BOTTOM for d in s.devices) - 1.3 - RING_WIDTH
+
+pins = []
+for segment in segments.values():
+    for device in segment.devices:
+        x = places[device.name]
+        if segment.row == TOP:
+            y = CHANNEL + 0.5 - device.head[0]
+            local_tap = top_tap - y
+            transform = pya.DTrans(x, y)
+            found = device.draw(local_tap, {"VOUT"} if segment.well == "VOUT" else set())
+            pins += [(x + px, y + py, net, TOP, segment.ring) for px, py, net in found]
+        else:
+            y = device.head[0] - 0.5 - segment.drop
+            local_tap = y - bottom_tap
+            transform = pya.DTrans(pya.DTrans.M0, x, y)
+            found = device.draw(local_tap, {"VSS"})
+            pins += [(x + px, y - py, net, BOTTOM, segment.ring) for px, py, net in found]
+        top.insert(pya.DCellInstArray(device.cell.cell_index(), transform))
+
+        # cover a thick-oxide device's neighbourhood in its segment
+        if segment.thick:
+            start, end = extent[id(segment)]
+            if segment.row == TOP:
+                box(top, "thickox", start - 0.7, CHANNEL, end + 0.7, top_tap - 0.3)
+            else:
+                box(top, "thickox", start - 0.7, bottom_tap + RING_WIDTH + 0.3, end + 0.7, 0.0)
+
+# join the VOUT well across its segments, with its tap strip
+vout_wells = [extent[id(s)] for s in segments.values() if s.well == "VOUT" and s.devices]
+well_left, well_right = min(e[0] for e in vout_wells) - 0.8, max(e[1] for e in vout_wells) + 0.8
+box(top, "nwell", well_left, CHANNEL + 0.2, well_right, top_tap + TAP_WIDTH + 0.5)
+tap(top, well_left + 0.5, top_tap, well_right - 0.5, top_tap + TAP_WIDTH, p_type=False)
+
+# ring the shunt with grounded p+ on top of the row's guard ring side
+for segment in (s for s in segments.values() if s.ring):
+    start, end = extent[id(segment)]
+    inner = pya.DBox(start + 0.2, bottom_tap + RING_WIDTH, end - 0.2, -0.5 - segment.drop + 0.6)
+    for x1, x2 in ((inner.left - RING_WIDTH, inner.left), (inner.right, inner.right + RING_WIDTH)):
+        tap(top, x1, inner.bottom, x2, inner.top + RING_WIDTH, p_type=True)
+    tap(top, inner.left, inner.top, inner.right, inner.top + RING_WIDTH, p_type=True)
+
+# guard ring around the whole clamp, its bottom side the bottom row's tap strip
+left, right = -3.0, max(extent[TOP], extent[BOTTOM]) + 1.0
+ring_top = top_tap + TAP_WIDTH + 3.0
+tap(top, left, bottom_tap, right, bottom_tap + RING_WIDTH, p_type=True)
+tap(top, left, ring_top, right, ring_top + RING_WIDTH, p_type=True)
+tap(top, left, bottom_tap + RING_WIDTH, left + RING_WIDTH, ring_top, p_type=True)
+tap(top, right - RING_WIDTH, bottom_tap + RING_WIDTH, right, ring_top, p_type=True)
+
+# run every pin to its net's track, top pins on Metal2 and bottom pins on Metal4
+# The shunt's drain and gate run on wider lines.
+for x, y, net, row, wide in pins:
+    track_y, _ = tracks[net]
+    half = 0.25 if wide else 0.15
+    if row == TOP:
+        via(top, "via1", x, y)
+        box(top, "metal2", x - half, y, x + half, track_y)
+        via(top, "via2", x, track_y)
+    else:
+        for name in VIAS:
+            via(top, name, x, y)
+        box(top, "metal4", x - half, y, x + half, track_y)
+        via(top, "via3", x, track_y)
+
+# draw the tracks, VSS out to the guard ring's sides
+for net, (track_y, width) in tracks.items():
+    xs = [x for x, _, pin_net, _, _ in pins if pin_net == net]
+    x1, x2 = min(xs) - 0.2, max(xs) + 0.2
+    if net == "VSS":
+        x1, x2 = left + RING_WIDTH / 2, right - RING_WIDTH / 2
+        for x in (x1, x2):
+            via(top, "via1", x, track_y)
+            via(top, "via2", x, track_y)
+        x1, x2 = x1 - 0.2, x2 + 0.2
+    box(top, "metal3", x1, track_y - width / 2, x2, track_y + width / 2)
+
+# label the ports on their tracks
+for net in PORTS:
+    track_y, _ = tracks[net]
+    xs = [x for x, _, pin_net, _, _ in pins if pin_net == net]
+    top.shapes(layer["metal3_text"]).insert(pya.DText(net, min(xs), track_y))
+
+# write the GDS
+path = globals().get("out") or os.environ.get("CLAMP_GDS", "build/layout/clamp.gds")
+os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+layout.write(path)
+print(f"clamp.py: wrote {path}, {top.dbbox().width():.1f} um by {top.dbbox().height():.1f} um")
