@@ -22,17 +22,22 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Draw the chain and extract it with its isolated wells (Magic has no isolbox)
+# The clamp's extraction is signoff's own, matched against its schematic.
 layout:
 	$(KLAYOUT) -r layout/chain.py -rd out=build/layout/chain.gds
 	$(LAYOUT_PYTHON) layout/extract.py build/layout/chain.gds build/pex/chain.spice
+	$(KLAYOUT) -r layout/clamp.py -rd out=build/layout/clamp.gds
+	signoff extract signoff/clamp.toml clamp --to build/pex
 
-# Picture of the drawn chain, committed
+# Pictures of the drawn blocks, committed
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py -rd gds=build/layout/chain.gds -rd out=doc/chain_layout.png
+	$(KLAYOUT) -r layout/png.py -rd gds=build/layout/clamp.gds -rd out=doc/clamp_layout.png
 
 # Run the whole sign-off and show what stays open
 signoff: all layout
 	signoff run signoff/chain.toml 2>&1 | tee build/signoff_chain.log
+	signoff run signoff/clamp.toml 2>&1 | tee build/signoff_clamp.log
 	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.log
 	@echo "--- signoff/pending"
 	@cat signoff/pending

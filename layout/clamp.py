@@ -21,7 +21,7 @@ DEVICES = {
     "det_sink": ("nmosHV", 22.0, 0.5, 4, "VSS sense VSS sense VSS", "VSS"),
     # reference-valid latch
     "set": ("nmos", 0.3, 0.5, 1, "VSS okb", "sense"),
-    "keepb_p": ("pmos", 0.15, 40.0, 1, "VOUT okb", "ok"),
+    "keepb_p": ("pmos", 0.15, 40.0, 1, "okb VOUT", "ok"),
     "keepb_n": ("nmosHV", 0.3, 1.0, 1, "VSS okb", "ok"),
     "ok_p": ("pmosHV", 0.3, 4.0, 1, "VOUT ok", "okb"),
     "ok_n": ("nmos", 0.15, 2.0, 1, "VSS ok", "okb"),
@@ -47,7 +47,7 @@ DEVICES = {
     "free3": ("pmosHV", 6.0, 1.0, 2, "free2 vfree free2", "vfree"),
     "free_leak": ("nmos", 0.3, 4.0, 1, "VSS vfree", "VSS"),
     "free_pull": ("nmosHV", 4.0, 1.0, 2, "VSS free_gate VSS", "vfree"),
-    "free_load": ("pmosHV", 0.15, 40.0, 1, "VOUT free_gate", "VSS"),
+    "free_load": ("pmosHV", 0.15, 40.0, 1, "free_gate VOUT", "VSS"),
     "free_inject": ("pmos", 4.0, 1.0, 2, "VOUT GATE VOUT", "free_gate"),
     "fall_cap": ("nmosHV", 2.0, 4.0, 1, "fall fall", "VOUT"),
     "fall_diode": ("nmos", 0.3, 1.0, 1, "VSS fall", "fall"),
@@ -56,9 +56,14 @@ DEVICES = {
 PORTS = ["VOUT", "VREF", "CTAP", "GATE", "VSS"]
 
 GAP = 1.2           # between devices of one row
-GROUP_GAP = 3.0     # between thick- and thin-oxide groups, and between n-wells of other nets
-TRACK_PITCH = 0.6
+OXIDE_GAP = 1.8     # between thick- and thin-oxide devices
+WELL_GAP = 3.0      # between n-wells of other nets, isolated wells and rings
 WIDE = {"VOUT": 0.8, "VSS": 0.8, "GATE": 0.5}
+
+# Channel tracks from the bottom row up. The nanoamp nodes free_gate and vfree lie between
+# nets that rise with VOUT, because a track beside VSS holds them back on a VOUT ramp.
+TRACKS = ["VSS", "fall", "VREF", "CTAP", "asource", "adiode", "sense", "det_mirror", "okb", "stack1", "stack2",
+          "stack3", "GATE", "drive", "ok", "VOUT", "free_gate", "free1", "vfree", "free2"]
 TAP_WIDTH = 0.6
 RING_WIDTH = 1.0
 
@@ -204,183 +209,187 @@ def pcell_isolbox(interior):
     return cell
 
 
-class Segment:
-    """Devices of one oxide and one well, side by side in a row."""
 
-    def __init__(self, row, thick, well=None, isolated=False, ring=False):
-        self.row, self.thick, self.well, self.isolated, self.ring = row, thick, well, isolated, ring
+class Row:
+    """Devices side by side with their pins facing the channel."""
 
-        # Drop a ringed or isolated device away from the channel, to make room for its ring.
-        self.drop = 2.2 if ring else 1.6 if isolated else 0.0
+    def __init__(self, above):
+        self.above = above
         self.devices = []
 
-    def add(self, *names):
+    def add(self, *names, role="plain"):
         for name in names:
-            well = self.well if self.well != "own" else DEVICES[name][4].split()[0]
-            self.devices.append(Device(name, well, self.isolated))
+            well = DEVICES[name][4].split()[0] if role == "own" else "VOUT" if self.above else None
+            device = Device(name, well, isolated=role == "isolated")
+            device.role = role
+            self.devices.append(device)
 
 
-# rows of segments, top row above the channel with its pins facing down
-TOP, BOTTOM = "top", "bottom"
-segments = {
-    "top_thick": Segment(TOP, True, well="VOUT"),
-    "top_thin": Segment(TOP, False, well="VOUT"),
-    "top_own": Segment(TOP, True, well="own"),
-    "bottom_thick": Segment(BOTTOM, True),
-    "bottom_thin": Segment(BOTTOM, False),
-    "bottom_isolated": Segment(BOTTOM, False, isolated=True),
-    "bottom_shunt": Segment(BOTTOM, True, ring=True),
-}
+top_row = Row(above=True)
+bottom_row = Row(above=False)
 
 
-# device groups
+# device groups, placed left to right in the order of these calls
 
-def detector():
-    segments["top_thick"].add("det_diode", "det_mirror")
-    segments["bottom_thick"].add("det_in", "det_sink")
-
-
-def latch():
-    segments["top_thick"].add("ok_p", "okb_cap")
-    segments["top_thin"].add("keepb_p")
-    segments["bottom_thick"].add("keepb_n", "ok_cap")
-    segments["bottom_thin"].add("set", "ok_n")
-
-
-def amplifier():
-    segments["top_thin"].add("load", "hold")
-    segments["bottom_thin"].add("pair")
-    segments["bottom_thick"].add("tail", "hold_cap")
+def vref_free():
+    top_row.add("free3", "free2", role="own")
+    top_row.add("free1", "free_inject", "free_load")
+    bottom_row.add("fall_cap", "fall_diode", "fall_pull", "free_leak", "free_pull")
 
 
 def driver():
-    segments["top_thin"].add("driver")
-    segments["bottom_isolated"].add("stack4", "stack3", "stack2", "stack1")
+    top_row.add("driver")
+    bottom_row.add("stack1", "stack2", "stack3", "stack4", role="isolated")
 
 
 def shunt():
-    segments["bottom_shunt"].add("shunt")
+    bottom_row.add("shunt", role="ring")
 
 
-def vref_free():
-    segments["top_thick"].add("free1", "free_load")
-    segments["top_own"].add("free2", "free3")
-    segments["top_thin"].add("free_inject")
-    segments["bottom_thick"].add("free_pull", "fall_cap")
-    segments["bottom_thin"].add("free_leak", "fall_diode", "fall_pull")
+def amplifier():
+    top_row.add("hold", "load")
+    bottom_row.add("pair", "tail", "hold_cap")
 
 
-for group in (detector, latch, amplifier, driver, shunt, vref_free):
+def latch():
+    top_row.add("ok_p", "okb_cap", "keepb_p")
+    bottom_row.add("keepb_n", "ok_cap", "ok_n", "set")
+
+
+def detector():
+    top_row.add("det_mirror", "det_diode")
+    bottom_row.add("det_sink", "det_in")
+
+
+for group in (vref_free, driver, shunt, amplifier, latch, detector):
     group()
-missing = set(DEVICES) - {device.name for segment in segments.values() for device in segment.devices}
-if missing:
-    raise SystemExit(f"clamp.py: devices not placed: {' '.join(sorted(missing))}")
+placed = [device.name for row in (top_row, bottom_row) for device in row.devices]
+if sorted(placed) != sorted(DEVICES):
+    raise SystemExit(f"clamp.py: devices placed and listed differ: {' '.join(sorted(set(placed) ^ set(DEVICES)))}")
 
-# place each row left to right, with wider gaps between segments and between separate wells
-places = {}
-extent = {}
-for row in (TOP, BOTTOM):
+# place each row left to right, with wider gaps between oxides and between wells
+for row in (top_row, bottom_row):
     x = 0.0
-    for segment in (s for s in segments.values() if s.row == row):
-        if not segment.devices:
-            continue
-        start = x
-        for device in segment.devices:
-            own = segment.well == "own" or segment.isolated or segment.ring
-            places[device.name] = x - device.left + (1.5 if segment.ring else 0.0)
-            x += device.right - device.left + (GROUP_GAP if own else GAP) + (3.0 if segment.ring else 0.0)
-        extent[id(segment)] = (start, x - GAP)
-        x += GROUP_GAP
-    extent[row] = x
+    previous = None
+    for device in row.devices:
+        device.thick = DEVICES[device.name][0].endswith("HV")
+        if previous:
+            if device.role != "plain" or previous.role != "plain":
+                x += WELL_GAP
+            elif device.thick != previous.thick:
+                x += OXIDE_GAP
+            else:
+                x += GAP
+        device.drop = 2.2 if device.role == "ring" else 1.6 if device.role == "isolated" else 0.0
+        device.x = x - device.left + (1.5 if device.role == "ring" else 0.0)
+        x += device.right - device.left + (3.0 if device.role == "ring" else 0.0)
+        previous = device
+    row.length = x
+
+
+def runs(devices, key):
+    """Runs of neighbouring devices for which key holds."""
+    found, current = [], []
+    for device in devices:
+        if key(device):
+            current.append(device)
+        elif current:
+            found.append(current)
+            current = []
+    return found + ([current] if current else [])
+
 
 # set the channel's height by its tracks
 nets = []
-for device in (d for s in segments.values() for d in s.devices):
-    for net in device.strip_nets + device.gate_nets + (["VOUT"] if device.isolated or device.well else []):
+for device in (d for row in (top_row, bottom_row) for d in row.devices):
+    for net in device.strip_nets + device.gate_nets + (["VOUT"] if device.isolated else []):
         if net not in nets:
             nets.append(net)
+unknown = [net for net in nets if net not in TRACKS]
+if unknown:
+    raise SystemExit(f"clamp.py: no channel track for {' '.join(unknown)}")
 tracks = {}
 cursor = 0.8
-for net in nets:
+for net in (net for net in TRACKS if net in nets):
     width = WIDE.get(net, 0.3)
     tracks[net] = (cursor + width / 2, width)
-    cursor += width + 0.3
+    cursor += width + 0.35
 CHANNEL = cursor + 0.5
-print(f"clamp.py: {len(DEVICES)} devices, {len(tracks)} channel tracks, channel {CHANNEL:.1f} um")
+print(f"clamp.py: {len(placed)} devices, {len(tracks)} channel tracks, channel {CHANNEL:.1f} um")
 
-# tap strips, a common one for each row and the own wells' at the same height
 # Keep the tap strips 1.3 um beyond the gates, so that the thick-oxide marker stays 0.27 um off them (TGO.b).
-top_tap = CHANNEL + 0.5 + max(d.far - d.head[0] for s in segments.values() if s.row == TOP for d in s.devices) + 1.3
-bottom_tap = -0.5 - max((d.interior.top + 2.0 if d.isolated else d.far) - d.head[0] + s.drop
-                        for s in segments.values() if s.row == BOTTOM for d in s.devices) - 1.3 - RING_WIDTH
+top_tap = CHANNEL + 0.5 + max(d.far - d.head[0] for d in top_row.devices) + 1.3
+bottom_tap = -0.5 - max((d.interior.top + 2.0 if d.isolated else d.far) - d.head[0] + d.drop
+                        for d in bottom_row.devices) - 1.3 - RING_WIDTH
 
+# draw the devices, the top row as drawn and the bottom row mirrored
 pins = []
-for segment in segments.values():
-    for device in segment.devices:
-        x = places[device.name]
-        if segment.row == TOP:
+for row in (top_row, bottom_row):
+    for device in row.devices:
+        x = device.x
+        if row.above:
             y = CHANNEL + 0.5 - device.head[0]
-            local_tap = top_tap - y
+            found = device.draw(top_tap - y, {"VOUT"} if device.role == "plain" else set())
+            pins += [(x + px, y + py, net, False) for px, py, net in found]
             transform = pya.DTrans(x, y)
-            found = device.draw(local_tap, {"VOUT"} if segment.well == "VOUT" else set())
-            pins += [(x + px, y + py, net, TOP, segment.ring) for px, py, net in found]
         else:
-            y = device.head[0] - 0.5 - segment.drop
-            local_tap = y - bottom_tap
+            y = device.head[0] - 0.5 - device.drop
+            found = device.draw(y - bottom_tap, {"VSS"})
+            pins += [(x + px, y - py, net, device.role == "ring") for px, py, net in found]
             transform = pya.DTrans(pya.DTrans.M0, x, y)
-            found = device.draw(local_tap, {"VSS"})
-            pins += [(x + px, y - py, net, BOTTOM, segment.ring) for px, py, net in found]
         top.insert(pya.DCellInstArray(device.cell.cell_index(), transform))
+        device.pin_y = y
 
-        # cover a thick-oxide device's neighbourhood in its segment
-        if segment.thick:
-            start, end = extent[id(segment)]
-            if segment.row == TOP:
-                box(top, "thickox", start - 0.7, CHANNEL, end + 0.7, top_tap - 0.3)
-            else:
-                box(top, "thickox", start - 0.7, bottom_tap + RING_WIDTH + 0.3, end + 0.7, 0.0)
+# cover each run of thick-oxide devices
+for row in (top_row, bottom_row):
+    for run in runs(row.devices, lambda device: device.thick):
+        x1, x2 = run[0].x + run[0].left - 0.7, run[-1].x + run[-1].right + 0.7
+        if row.above:
+            box(top, "thickox", x1, CHANNEL, x2, top_tap - 0.3)
+        else:
+            box(top, "thickox", x1, bottom_tap + RING_WIDTH + 0.3, x2, 0.0)
 
-# join the VOUT well across its segments, with its tap strip
-vout_wells = [extent[id(s)] for s in segments.values() if s.well == "VOUT" and s.devices]
-well_left, well_right = min(e[0] for e in vout_wells) - 0.8, max(e[1] for e in vout_wells) + 0.8
-box(top, "nwell", well_left, CHANNEL + 0.2, well_right, top_tap + TAP_WIDTH + 0.5)
-tap(top, well_left + 0.5, top_tap, well_right - 0.5, top_tap + TAP_WIDTH, p_type=False)
+# join the VOUT wells of neighbouring PMOS, each run with its tap strip
+for run in runs(top_row.devices, lambda device: device.role == "plain"):
+    x1, x2 = run[0].x + run[0].left, run[-1].x + run[-1].right
+    box(top, "nwell", x1, CHANNEL + 0.2, x2, top_tap + TAP_WIDTH + 0.5)
+    tap(top, x1 + 0.5, top_tap, x2 - 0.5, top_tap + TAP_WIDTH, p_type=False)
 
-# ring the shunt with grounded p+ on top of the row's guard ring side
-for segment in (s for s in segments.values() if s.ring):
-    start, end = extent[id(segment)]
-    inner = pya.DBox(start + 0.2, bottom_tap + RING_WIDTH, end - 0.2, -0.5 - segment.drop + 0.6)
+# ring the shunt with grounded p+, its bottom side the guard ring's
+for device in (d for d in bottom_row.devices if d.role == "ring"):
+    inner = pya.DBox(device.x + device.left - 1.3, bottom_tap + RING_WIDTH, device.x + device.right + 1.3,
+                     -0.5 - device.drop + 0.6)
     for x1, x2 in ((inner.left - RING_WIDTH, inner.left), (inner.right, inner.right + RING_WIDTH)):
         tap(top, x1, inner.bottom, x2, inner.top + RING_WIDTH, p_type=True)
     tap(top, inner.left, inner.top, inner.right, inner.top + RING_WIDTH, p_type=True)
 
 # guard ring around the whole clamp, its bottom side the bottom row's tap strip
-left, right = -3.0, max(extent[TOP], extent[BOTTOM]) + 1.0
+left, right = -3.0, max(top_row.length, bottom_row.length) + 3.0
 ring_top = top_tap + TAP_WIDTH + 3.0
 tap(top, left, bottom_tap, right, bottom_tap + RING_WIDTH, p_type=True)
 tap(top, left, ring_top, right, ring_top + RING_WIDTH, p_type=True)
 tap(top, left, bottom_tap + RING_WIDTH, left + RING_WIDTH, ring_top, p_type=True)
 tap(top, right - RING_WIDTH, bottom_tap + RING_WIDTH, right, ring_top, p_type=True)
 
-# run every pin to its net's track, top pins on Metal2 and bottom pins on Metal4
-# The shunt's drain and gate run on wider lines.
-for x, y, net, row, wide in pins:
+# run every top pin to its track on Metal2 and every bottom pin on Metal4, the shunt's wider
+# A track's via gets no pads, because pads on neighbouring tracks would close in to 0.2 um (M3.b).
+for x, y, net, wide in pins:
     track_y, _ = tracks[net]
     half = 0.25 if wide else 0.15
-    if row == TOP:
+    if y > track_y:
         via(top, "via1", x, y)
-        box(top, "metal2", x - half, y, x + half, track_y)
-        via(top, "via2", x, track_y)
+        box(top, "metal2", x - half, y, x + half, track_y - 0.15)
+        square(top, "via2", x, track_y, 0.095)
     else:
         for name in VIAS:
             via(top, name, x, y)
-        box(top, "metal4", x - half, y, x + half, track_y)
-        via(top, "via3", x, track_y)
+        box(top, "metal4", x - half, y, x + half, track_y + 0.15)
+        square(top, "via3", x, track_y, 0.095)
 
 # draw the tracks, VSS out to the guard ring's sides
 for net, (track_y, width) in tracks.items():
-    xs = [x for x, _, pin_net, _, _ in pins if pin_net == net]
-    x1, x2 = min(xs) - 0.2, max(xs) + 0.2
+    xs = [x for x, _, pin_net, _ in pins if pin_net == net]
+    x1, x2 = min(xs) - 0.2, max(xs + [min(xs) + 0.6]) + 0.2
     if net == "VSS":
         x1, x2 = left + RING_WIDTH / 2, right - RING_WIDTH / 2
         for x in (x1, x2):
@@ -392,7 +401,7 @@ for net, (track_y, width) in tracks.items():
 # label the ports on their tracks
 for net in PORTS:
     track_y, _ = tracks[net]
-    xs = [x for x, _, pin_net, _, _ in pins if pin_net == net]
+    xs = [x for x, _, pin_net, _ in pins if pin_net == net]
     top.shapes(layer["metal3_text"]).insert(pya.DText(net, min(xs), track_y))
 
 # write the GDS
