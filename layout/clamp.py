@@ -60,10 +60,11 @@ OXIDE_GAP = 1.8     # between thick- and thin-oxide devices
 WELL_GAP = 3.0      # between n-wells of other nets, isolated wells and rings
 WIDE = {"VOUT": 0.8, "VSS": 0.8, "GATE": 0.5}
 
-# Channel tracks from the bottom row up. The nanoamp nodes free_gate and vfree lie between
-# nets that rise with VOUT, because a track beside VSS holds them back on a VOUT ramp.
-TRACKS = ["VSS", "fall", "VREF", "CTAP", "asource", "adiode", "sense", "det_mirror", "okb", "stack1", "stack2",
-          "stack3", "GATE", "drive", "ok", "VOUT", "free_gate", "free1", "vfree", "free2"]
+# Channel tracks from the bottom row up. The detector and latch nodes, held by femtoamps, lie between
+# nets that stay low during a VOUT ramp. vfree and free_gate lie between nets that rise with VOUT,
+# so that they follow a fast rise as in the schematic. The shield is a grounded line.
+TRACKS = ["VSS", "sense", "shield", "ok", "fall", "GATE", "stack1", "stack2", "stack3", "VREF", "CTAP", "asource", "adiode",
+          "det_mirror", "okb", "drive", "VOUT", "free_gate", "free1", "vfree", "free2"]
 TAP_WIDTH = 0.6
 RING_WIDTH = 1.0
 
@@ -257,7 +258,7 @@ def latch():
 
 
 def detector():
-    top_row.add("det_mirror", "det_diode")
+    top_row.add("det_diode", "det_mirror")
     bottom_row.add("det_sink", "det_in")
 
 
@@ -306,6 +307,7 @@ for device in (d for row in (top_row, bottom_row) for d in row.devices):
         if net not in nets:
             nets.append(net)
 unknown = [net for net in nets if net not in TRACKS]
+nets.append("shield")
 if unknown:
     raise SystemExit(f"clamp.py: no channel track for {' '.join(unknown)}")
 tracks = {}
@@ -388,6 +390,13 @@ for x, y, net, wide in pins:
 
 # draw the tracks, VSS out to the guard ring's sides
 for net, (track_y, width) in tracks.items():
+    if net == "shield":
+        x1, x2 = left + RING_WIDTH / 2, right - RING_WIDTH / 2
+        for x in (x1, x2):
+            via(top, "via1", x, track_y)
+            via(top, "via2", x, track_y)
+        box(top, "metal3", x1 - 0.2, track_y - width / 2, x2 + 0.2, track_y + width / 2)
+        continue
     xs = [x for x, _, pin_net, _ in pins if pin_net == net]
     x1, x2 = min(xs) - 0.2, max(xs + [min(xs) + 0.6]) + 0.2
     if net == "VSS":
