@@ -32,7 +32,7 @@ layout:
 # Pictures of the drawn blocks, committed
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py -rd gds=build/layout/chain.gds -rd out=doc/chain_layout.png
-	$(KLAYOUT) -r layout/png.py -rd gds=build/layout/clamp.gds -rd out=doc/clamp_layout.png
+	$(KLAYOUT) -r layout/png.py -rd gds=build/layout/clamp.gds -rd out=doc/clamp_layout.png -rd height=260
 
 # Run the whole sign-off and show what stays open
 signoff: all layout

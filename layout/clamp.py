@@ -411,7 +411,7 @@ for net, (track_y, width) in tracks.items():
 for net in PORTS:
     track_y, _ = tracks[net]
     xs = [x for x, _, pin_net, _ in pins if pin_net == net]
-    top.shapes(layer["metal3_text"]).insert(pya.DText(net, min(xs), track_y))
+    top.shapes(layer["metal3_text"]).insert(pya.DText(net, (min(xs) + max(xs)) / 2, track_y))
 
 # write the GDS
 path = globals().get("out") or os.environ.get("CLAMP_GDS", "build/layout/clamp.gds")

@@ -1,4 +1,4 @@
-# Chain layout picture
+# Layout picture
 
 import os
 
@@ -6,6 +6,7 @@ import pya
 
 gds = globals().get("gds") or "build/layout/chain.gds"
 path = globals().get("out") or "doc/chain_layout.png"
+width, height = int(globals().get("width") or 900), int(globals().get("height") or 420)
 
 # draw with the kit's layer colours, every layer shown
 view = pya.LayoutView()
@@ -16,5 +17,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(path, 900, 420)
+view.save_image(path, width, height)
 print(f"png.py: wrote {path}")
