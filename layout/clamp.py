@@ -54,6 +54,7 @@ DEVICES = {
     "fall_pull": ("nmos", 0.3, 2.0, 1, "fall vfree", "VSS"),
 }
 PORTS = ["VOUT", "VREF", "CTAP", "GATE", "VSS"]
+MATCHED = {"pair", "load"}   # get a dummy gate at each end
 
 GAP = 1.2           # between devices of one row
 OXIDE_GAP = 1.8     # between thick- and thin-oxide devices
@@ -144,6 +145,8 @@ class Device:
         self.head = (poly.bottom - 0.30, poly.bottom)
         self.far = poly.top
         self.left, self.right = self.activ.left - 0.8, self.activ.right + 0.8
+        if name in MATCHED:
+            self.left, self.right = self.left - l - 0.1, self.right + l + 0.1
         if isolated:
             self.tie = (self.far + 0.3, self.far + 0.7)
             self.interior = pya.DBox(self.activ.left - 0.9, self.head[0] - 0.2, self.activ.right + 0.7, self.tie[1] + 0.7)
@@ -155,6 +158,15 @@ class Device:
         cell = self.cell
         cell.insert(pya.DCellInstArray(self.body.cell_index(), pya.DTrans()))
         pins = []
+
+        # put a dummy gate beside each outer finger of a matched device, tied to its bulk
+        if self.name in MATCHED:
+            bulk = "VOUT" if DEVICES[self.name][0].startswith("p") else "VSS"
+            for x1 in (self.activ.left - 0.1 - self.l, self.activ.right + 0.1):
+                box(cell, "gatpoly", x1, self.head[0], x1 + self.l, self.fingers[0].top)
+                square(cell, "cont", x1 + self.l / 2, sum(self.head) / 2, 0.08)
+                square(cell, "metal1", x1 + self.l / 2, sum(self.head) / 2, 0.155)
+                pins.append((x1 + self.l / 2, sum(self.head) / 2, bulk))
 
         # join each run of fingers on one gate net under one poly head
         head_y = sum(self.head) / 2
