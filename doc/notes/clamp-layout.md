@@ -1,0 +1,98 @@
+# Drawn shunt clamp
+
+![Clamp layout](../clamp_layout.png)
+
+The picture is written by `make layout-png`.
+
+## Floorplan
+
+`layout/clamp.py` draws the clamp of `cells/clamp.sp` (commit 3a834ad) as two rows of devices that face each other across a routing channel. The top row holds the PMOS devices in an n-well at VOUT, with its n+ tap strip along the far edge. The bottom row holds the NMOS devices, mirrored, with the guard ring's bottom side as their substrate tap. Every device is a kit PCell, with its gates joined under a poly head on the channel side. Each device terminal is taken straight into the channel, on Metal2 from the top row and on Metal4 from the bottom row, to one Metal3 track for its net. Sources on VOUT (top row) and VSS (bottom row) also run on Metal1 to the tap strip behind them.
+
+| Group | Devices, left to right | Row |
+|---|---|---|
+| VREF-free path | free3, free2 (each in an n-well of its own, tied to its source), free1, free_inject, free_load | top |
+| | fall_cap, fall_diode, fall_pull, free_leak, free_pull | bottom |
+| Driver and gate stack | driver | top |
+| | stack1 to stack4, each in an isolated p-well (isolbox) tied to its source | bottom |
+| Shunt | shunt, 3 fingers of 5 um, in a grounded p+ ring of its own | bottom |
+| Amplifier | hold, load (ABBA) | top |
+| | pair (ABBA), tail, hold_cap | bottom |
+| Reference-valid latch | ok_p, okb_cap, keepb_p | top |
+| | keepb_n, ok_cap, ok_n, set | bottom |
+| Reference detector | det_diode, det_mirror | top |
+| | det_sink, det_in | bottom |
+
+The input pair and the mirror load are each drawn as four fingers of 1 um on one diffusion, in the order A B B A (A is the reference side, xin_ref and xload_diode), so both halves share a centroid. A dummy gate of the same length stands beside each outer finger, tied to VSS for the pair and to VOUT for the load. Thick-oxide devices are grouped under one ThickGateOx shape for each group, 1.8 um from the nearest thin-oxide device.
+
+The shunt's drain runs on 0.5 um Metal4 lines to the 0.8 um VOUT track, and its two source strips run on Metal1 straight into its own ring, whose bottom side is the guard ring. The grounded guard ring (p+ diffusion, contacted all round) encloses the whole clamp.
+
+| Port | Layer | Place |
+|---|---|---|
+| VOUT | Metal3 | VOUT track, 0.8 um |
+| VREF | Metal3 | VREF track |
+| CTAP | Metal3 | CTAP track, at the pair |
+| GATE | Metal3 | GATE track |
+| VSS | Metal3 | VSS track, tied to the guard ring at both ends |
+
+To add a group of devices, give each device a line in the `DEVICES` table (kind, width, length, fingers, strip nets, gate nets), write a short function that adds them to a row, and list the function in the group order. A new net needs a place in `TRACKS`, or the script stops.
+
+## Checks
+
+`make layout` draws both blocks and writes the clamp's extraction with `signoff extract signoff/clamp.toml clamp --to build/pex`. The clamp's steps take 2.7 s (drawing) and 1.6 s (extraction), and `make layout` takes about 11 s for both blocks. `signoff run signoff/clamp.toml` takes 10 to 14 s on two cores (DRC 9 to 13 s).
+
+| Check (`signoff run signoff/clamp.toml`) | Result |
+|---|---|
+| drc | 0 errors |
+| lvs | match (netgen: circuits match uniquely) |
+| pex | 182.9 fF of wiring (`clamp.wiring_fF`), the extraction matches the schematic |
+| area | 6561 um2 (`clamp.area_um2`) |
+
+Signoff's own extraction serves the clamp, so `layout/extract.py` is not used for it. Magic gives each stack diode the body of its isolated p-well, which is what the schematic has (bulk on source), so LVS matches. The isolboxes' own junctions (p-well to nBuLay to substrate) are in neither netlist, because the schematic holds no isolbox.
+
+## Block row
+
+`benches/clamp_hold.sp` ramps VOUT to 1.30 V behind 1 ohm with VREF held at 0.36 V and CTAP at 0.39 V (0.3 VOUT), waits 20 ms for the reference-valid latch, and reads the shunt current. The row asks for at least 60 uA, the step that `clamp_step` must catch below 1.32 V.
+
+| `signoff sim signoff/clamp.toml clamp_hold --corner C` | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Schematic (`--schematic`), uA | 1010.7 | 134.8 | 1146.2 |
+| Extracted, uA (`signoff run signoff/clamp.toml`) | 1010.9 | 106.0 | 1147.4 |
+
+At slow_cold the amplifier's tail carries only nanoamps, so the held current rests on leakage at the drive node and moves with every femtofarad and with the model's layout flag (see below).
+
+## Clamp benches on the extraction
+
+Every bench of `signoff/vetrel.toml` that uses `clamp` now simulates `build/pex/clamp.spice`. The figures below come from `signoff sim signoff/vetrel.toml BENCH --corner tt,slow_cold,fast_hot`, with `--schematic` for the schematic.
+
+| Figure, schematic / extracted | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Peak VOUT after a 60 uA step (V), at most 1.32 | 1.2760 / 1.2780 | 1.3163 / 1.3247 | 1.2585 / 1.2604 |
+| Time to 90% of 60 uA (us), at most 2 | 1.55 / 1.51 | 1.77 / 1.91 | 1.84 / 1.86 |
+| Peak VOUT after a 34 uA step (V), at most 1.32 | 1.2635 / 1.2648 | 1.2982 / 1.3057 | 1.2447 / 1.2461 |
+| Time to 90% of 34 uA (us), at most 1.5 | 2.31 / 2.24 | 2.57 / 2.78 | 2.65 / 2.67 |
+| Loop phase margin, worst of light and full shunt (deg), at least 45 | 84.8 / 84.7 | 87.6 / 87.4 | 54.4 / 54.3 |
+| Cold-start current, worst of VREF 0 and 0.2 V (nA), at most 10 | 1.32 / 4.35 | 0.206 / 0.223 | 9.30 / 11.98 |
+| VREF-free trip (V), 1.25 to 1.45 | 1.413 / 1.395 | 1.332 / 1.454 | 1.289 / 1.286 |
+| VOUT 1 ms after a burst (V), at least 1.0 | 1.136 / 1.134 | 1.174 / 1.170 | 1.084 / 1.083 |
+| The same with VREF at 0 V (V), at least 1.0 | 1.273 / 1.291 | 1.258 / 1.286 | 1.195 / 1.184 |
+| Clamp idle current at VOUT = 1.0 V (nA) | 0.699 / 0.690 | 0.043 / 0.042 | 15.5 / 15.5 |
+
+Three rows that the schematic met are missed on the extraction, each at one corner and each where the schematic had little margin: `clamp_step_peak` at slow_cold (1.3247 V against 1.32 V), `clamp_vref_free` at slow_cold (1.454 V against 1.45 V) and `clamp_cold_start` at fast_hot (11.98 nA against 10 nA). They are listed in `signoff/pending`. `clamp_step34_catch` was already open and stays open.
+
+`overvoltage` at slow_cold on the extracted clamp (`signoff sim signoff/vetrel.toml overvoltage --corner slow_cold`, 9 minutes) reads 1.2832 V of lv stress, 1.4795 V with VREF not started, a lowest VOUT of 1.2217 V and a final slope of 31.0 mV/us, against 1.283 V, 1.482 V, 1.222 V and 30.3 mV/us in the last CI run on the schematic clamp. The other whole-circuit benches (`sensitivity`, `sens_search`, `system`) and `overvoltage` at tt and fast_hot were not run on the extracted clamp.
+
+## What moved the figures
+
+The first extraction, with the devices grouped by oxide and the tracks in the order the nets were met, read a VREF-free trip of 1.028 V and a cold-start current of 64.5 nA at tt (`signoff sim signoff/vetrel.toml clamp_free clamp_cold --corner tt`), against 1.413 V and 1.32 nA on the schematic. Its wiring capacitance was 300 fF. The clamp holds several nodes with femtoamps: free_gate (a 0.15/40 PMOS pull-up), vfree (an off-state leaker), sense (the off current of det_sink) and the latch nodes ok and okb. A few femtofarads of wire from such a node to a net that rises with VOUT, or to VSS, moves it during a VOUT ramp, which the schematic does not show.
+
+Three changes brought the clamp back near the schematic at tt:
+
+- The devices are placed by function, so that every femtoamp node stays within one part of the floorplan (free_gate spans 6 um of channel, vfree 26 um). The wiring capacitance fell to 174 fF, and is 183 fF with the shield and the dummy gates.
+- The channel tracks are ordered by what each node does on a VOUT ramp. sense and ok lie between nets that stay low, and vfree and free_gate between nets that rise with VOUT.
+- A grounded Metal3 shield runs between sense and the rest of the channel, and det_mirror is the last device of its row, so that sense couples to rising nets by less than 0.8 fF against 10 fF to VSS.
+
+Both directions matter. With free_gate's track moved beside the shield, the slow_cold trip went from 1.454 V to 1.514 V (`signoff sim signoff/vetrel.toml clamp_free --corner slow_cold`), so that order was not kept.
+
+The rest of the difference comes from the devices. Magic's netlist sets `pre_layout=0` on every MOS, which drops the kit's pre-layout allowance for overlap capacitance. Added to every clamp device of the schematic deck (the deck that `signoff sim ... --schematic` writes, run again in ngspice), it moves the VREF-free trip at slow_cold from 1.332 V to 1.408 V and the held shunt current at slow_cold from 134.8 uA to 390 uA. Splitting the pair and the load into 1 um fingers in the same deck moved the held current at slow_cold by 1.7 uA only.
+
+Deleting the capacitors of GATE and the stack nodes from the extracted deck of `clamp_step` at slow_cold brings the peak from 1.3246 V to 1.3146 V, so those wires cost about 10 mV of the catch. A floorplan with the GATE track at two thirds of its length (11.9 fF instead of 15.5 fF) read 1.3244 V and was not kept. The schematic's catch at slow_cold has 3.7 mV of margin, which the wiring of GATE and the stack uses up.
