@@ -13,7 +13,7 @@ The picture is written by `make layout-png`.
 | VREF-free path | free3, free2 (each in an n-well of its own, tied to its source), free1, free_inject, free_load | top |
 | | fall_cap, fall_diode, fall_pull, free_leak, free_pull | bottom |
 | Driver and gate stack | driver | top |
-| | stack1 to stack4, each in an isolated p-well (isolbox) tied to its source | bottom |
+| | stack1 to stack4, each in an isolated p-well (isolbox) tied to its source, the isolbox ring on VOUT | bottom |
 | Shunt | shunt, 3 fingers of 5 um, in a grounded p+ ring of its own | bottom |
 | Amplifier | hold, load (ABBA) | top |
 | | pair (ABBA), tail, hold_cap | bottom |
@@ -24,7 +24,7 @@ The picture is written by `make layout-png`.
 
 The input pair and the mirror load are each drawn as four fingers of 1 um on one diffusion, in the order A B B A (A is the reference side, xin_ref and xload_diode), so both halves share a centroid. A dummy gate of the same length stands beside each outer finger, tied to VSS for the pair and to VOUT for the load. Thick-oxide devices are grouped under one ThickGateOx shape for each group, 1.8 um from the nearest thin-oxide device.
 
-The shunt's drain runs on 0.5 um Metal4 lines to the 0.8 um VOUT track, and its two source strips run on Metal1 straight into its own ring, whose bottom side is the guard ring. The grounded guard ring (p+ diffusion, contacted all round) encloses the whole clamp.
+The shunt's drain and gate run on 0.5 um Metal4 lines to the 0.8 um VOUT track and the 0.5 um GATE track, and its two source strips run on Metal1 straight into its own ring, whose bottom side is the guard ring. The 60 uA that the shunt sinks is far below what these lines carry, so the widths only keep the drain's resistance negligible. The grounded guard ring (p+ diffusion, contacted all round) encloses the whole clamp.
 
 | Port | Layer | Place |
 |---|---|---|
