@@ -59,13 +59,13 @@ MATCHED = {"pair", "load"}   # get a dummy gate at each end
 GAP = 1.2           # between devices of one row
 OXIDE_GAP = 1.8     # between thick- and thin-oxide devices
 WELL_GAP = 3.0      # between n-wells of other nets, isolated wells and rings
-WIDE = {"VOUT": 0.8, "VSS": 0.8, "GATE": 0.5}
+WIDE = {"VOUT": 0.8, "VSS": 0.8}
 
 # Channel tracks from the bottom row up. The detector and latch nodes, held by femtoamps, lie between
 # nets that stay low during a VOUT ramp. vfree and free_gate lie between nets that rise with VOUT,
 # so that they follow a fast rise as in the schematic. The shield is a grounded line.
-TRACKS = ["VSS", "sense", "shield", "ok", "fall", "GATE", "stack1", "stack2", "stack3", "VREF", "CTAP", "asource", "adiode",
-          "det_mirror", "okb", "drive", "VOUT", "free_gate", "free1", "vfree", "free2"]
+TRACKS = ["VSS", "sense", "shield", "drive", "ok", "fall", "GATE", "stack1", "stack2", "stack3", "VREF", "CTAP", "asource",
+          "adiode", "det_mirror", "okb", "VOUT", "free_gate", "free1", "vfree", "free2"]
 TAP_WIDTH = 0.6
 RING_WIDTH = 1.0
 
@@ -246,17 +246,24 @@ bottom_row = Row(above=False)
 
 def vref_free():
     top_row.add("free3", "free2", role="own")
-    top_row.add("free1", "free_inject", "free_load")
+    top_row.add("free1", "free_inject")
     bottom_row.add("fall_cap", "fall_diode", "fall_pull", "free_leak", "free_pull")
 
 
 def driver():
     top_row.add("driver")
-    bottom_row.add("stack1", "stack2", "stack3", "stack4", role="isolated")
+
+
+def free_gate_load():
+    top_row.add("free_load")
 
 
 def shunt():
     bottom_row.add("shunt", role="ring")
+
+
+def gate_stack():
+    bottom_row.add("stack4", "stack3", "stack2", "stack1", role="isolated")
 
 
 def amplifier():
@@ -274,7 +281,8 @@ def detector():
     bottom_row.add("det_sink", "det_in")
 
 
-for group in (vref_free, driver, shunt, amplifier, latch, detector):
+GROUPS = (vref_free, driver, free_gate_load, shunt, gate_stack, amplifier, latch, detector)
+for group in GROUPS:
     group()
 placed = [device.name for row in (top_row, bottom_row) for device in row.devices]
 if sorted(placed) != sorted(DEVICES):
@@ -349,7 +357,7 @@ for row in (top_row, bottom_row):
         else:
             y = device.head[0] - 0.5 - device.drop
             found = device.draw(y - bottom_tap, {"VSS"})
-            pins += [(x + px, y - py, net, device.role == "ring") for px, py, net in found]
+            pins += [(x + px, y - py, net, device.role == "ring" and net == "VOUT") for px, py, net in found]
             transform = pya.DTrans(pya.DTrans.M0, x, y)
         top.insert(pya.DCellInstArray(device.cell.cell_index(), transform))
         device.pin_y = y
@@ -385,7 +393,7 @@ tap(top, left, ring_top, right, ring_top + RING_WIDTH, p_type=True)
 tap(top, left, bottom_tap + RING_WIDTH, left + RING_WIDTH, ring_top, p_type=True)
 tap(top, right - RING_WIDTH, bottom_tap + RING_WIDTH, right, ring_top, p_type=True)
 
-# run every top pin to its track on Metal2 and every bottom pin on Metal4, the shunt's wider
+# run every top pin to its track on Metal2 and every bottom pin on Metal4, the shunt's drain wider
 # A track's via gets no pads, because pads on neighbouring tracks would close in to 0.2 um (M3.b).
 for x, y, net, wide in pins:
     track_y, _ = tracks[net]
