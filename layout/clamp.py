@@ -63,7 +63,8 @@ WIDE = {"VOUT": 0.8, "VSS": 0.8}
 
 # Channel tracks from the bottom row up. The detector and latch nodes, held by femtoamps, lie between
 # nets that stay low during a VOUT ramp. vfree and free_gate lie between nets that rise with VOUT,
-# so that they follow a fast rise as in the schematic. The shield is a grounded line.
+# so that they follow a fast rise as in the schematic. The shield is a grounded line, and drive lies
+# beside it so that a VOUT step does not lift it.
 TRACKS = ["VSS", "sense", "shield", "drive", "ok", "fall", "GATE", "stack1", "stack2", "stack3", "VREF", "CTAP", "asource",
           "adiode", "det_mirror", "okb", "VOUT", "free_gate", "free1", "vfree", "free2"]
 TAP_WIDTH = 0.6

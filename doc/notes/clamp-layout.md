@@ -10,11 +10,12 @@ The picture is written by `make layout-png`.
 
 | Group | Devices, left to right | Row |
 |---|---|---|
-| VREF-free path | free3, free2 (each in an n-well of its own, tied to its source), free1, free_inject, free_load | top |
+| VREF-free path | free3, free2 (each in an n-well of its own, tied to its source), free1, free_inject | top |
 | | fall_cap, fall_diode, fall_pull, free_leak, free_pull | bottom |
-| Driver and gate stack | driver | top |
-| | stack1 to stack4, each in an isolated p-well (isolbox) tied to its source, the isolbox ring on VOUT | bottom |
+| Driver | driver | top |
+| Load of free_gate | free_load | top |
 | Shunt | shunt, 3 fingers of 5 um, in a grounded p+ ring of its own | bottom |
+| Gate stack | stack4 to stack1, each in an isolated p-well (isolbox) tied to its source, the isolbox ring on VOUT | bottom |
 | Amplifier | hold, load (ABBA) | top |
 | | pair (ABBA), tail, hold_cap | bottom |
 | Reference-valid latch | ok_p, okb_cap, keepb_p | top |
@@ -24,28 +25,28 @@ The picture is written by `make layout-png`.
 
 The input pair and the mirror load are each drawn as four fingers of 1 um on one diffusion, in the order A B B A (A is the reference side, xin_ref and xload_diode), so both halves share a centroid. A dummy gate of the same length stands beside each outer finger, tied to VSS for the pair and to VOUT for the load. Thick-oxide devices are grouped under one ThickGateOx shape for each group, 1.8 um from the nearest thin-oxide device.
 
-The shunt's drain and gate run on 0.5 um Metal4 lines to the 0.8 um VOUT track and the 0.5 um GATE track, and its two source strips run on Metal1 straight into its own ring, whose bottom side is the guard ring. The 60 uA that the shunt sinks is far below what these lines carry, so the widths only keep the drain's resistance negligible. The grounded guard ring (p+ diffusion, contacted all round) encloses the whole clamp.
+The shunt's drain runs on 0.5 um Metal4 lines to the 0.8 um VOUT track, and its two source strips run on Metal1 straight into its own ring, whose bottom side is the guard ring. The 60 uA that the shunt sinks is far below what these lines carry, so the widths only keep the drain's resistance negligible. The grounded guard ring (p+ diffusion, contacted all round) encloses the whole clamp.
 
 | Port | Layer | Place |
 |---|---|---|
 | VOUT | Metal3 | VOUT track, 0.8 um |
 | VREF | Metal3 | VREF track |
 | CTAP | Metal3 | CTAP track, at the pair |
-| GATE | Metal3 | GATE track |
+| GATE | Metal3 | GATE track, above the shunt |
 | VSS | Metal3 | VSS track, tied to the guard ring at both ends |
 
 To add a group of devices, give each device a line in the `DEVICES` table (kind, width, length, fingers, strip nets, gate nets), write a short function that adds them to a row, and list the function in the group order. A new net needs a place in `TRACKS`, or the script stops.
 
 ## Checks
 
-`make layout` draws both blocks and writes the clamp's extraction with `signoff extract signoff/clamp.toml clamp --to build/pex`. The clamp's steps take 2.7 s (drawing) and 1.6 s (extraction), and `make layout` takes about 11 s for both blocks. `signoff run signoff/clamp.toml` takes 10 to 14 s on two cores (DRC 9 to 13 s).
+`make layout` draws both blocks and writes the clamp's extraction with `signoff extract signoff/clamp.toml clamp --to build/pex`. The clamp's steps take 2.7 s (drawing) and 1.6 s (extraction), and `make layout` takes about 11 s for both blocks. `signoff run signoff/clamp.toml` takes 10 to 14 s on two cores (DRC 9 to 13 s, the block row 8 s for three corners).
 
 | Check (`signoff run signoff/clamp.toml`) | Result |
 |---|---|
 | drc | 0 errors |
 | lvs | match (netgen: circuits match uniquely) |
-| pex | 182.9 fF of wiring (`clamp.wiring_fF`), the extraction matches the schematic |
-| area | 6561 um2 (`clamp.area_um2`) |
+| pex | 188.6 fF of wiring (`clamp.wiring_fF`), the extraction matches the schematic |
+| area | 6525 um2 (`clamp.area_um2`) |
 
 Signoff's own extraction serves the clamp, so `layout/extract.py` is not used for it. Magic gives each stack diode the body of its isolated p-well, which is what the schematic has (bulk on source), so LVS matches. The isolboxes' own junctions (p-well to nBuLay to substrate) are in neither netlist, because the schematic holds no isolbox.
 
@@ -56,9 +57,9 @@ Signoff's own extraction serves the clamp, so `layout/extract.py` is not used fo
 | `signoff sim signoff/clamp.toml clamp_hold --corner C` | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Schematic (`--schematic`), uA | 1010.7 | 134.8 | 1146.2 |
-| Extracted, uA (`signoff run signoff/clamp.toml`) | 1010.9 | 106.0 | 1147.4 |
+| Extracted, uA (`signoff run signoff/clamp.toml`) | 1010.9 | 66.2 | 1147.4 |
 
-At slow_cold the amplifier's tail carries only nanoamps, so the held current rests on leakage at the drive node and moves with every femtofarad and with the model's layout flag (see below).
+At slow_cold the amplifier's tail carries only nanoamps, so the held current rests on leakage at the drive node and moves with every femtofarad and with the model's layout flag (see below). The floorplans tried read 516, 107 and 66 uA there. The row's 60 uA is the current that the clamp must carry, and the margin above it at slow_cold is small.
 
 ## Clamp benches on the extraction
 
@@ -66,20 +67,20 @@ Every bench of `signoff/vetrel.toml` that uses `clamp` now simulates `build/pex/
 
 | Figure, schematic / extracted | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Peak VOUT after a 60 uA step (V), at most 1.32 | 1.2760 / 1.2780 | 1.3163 / 1.3247 | 1.2585 / 1.2604 |
-| Time to 90% of 60 uA (us), at most 2 | 1.55 / 1.51 | 1.77 / 1.91 | 1.84 / 1.86 |
-| Peak VOUT after a 34 uA step (V), at most 1.32 | 1.2635 / 1.2648 | 1.2982 / 1.3057 | 1.2447 / 1.2461 |
-| Time to 90% of 34 uA (us), at most 1.5 | 2.31 / 2.24 | 2.57 / 2.78 | 2.65 / 2.67 |
-| Loop phase margin, worst of light and full shunt (deg), at least 45 | 84.8 / 84.7 | 87.6 / 87.4 | 54.4 / 54.3 |
-| Cold-start current, worst of VREF 0 and 0.2 V (nA), at most 10 | 1.32 / 4.35 | 0.206 / 0.223 | 9.30 / 11.98 |
-| VREF-free trip (V), 1.25 to 1.45 | 1.413 / 1.395 | 1.332 / 1.454 | 1.289 / 1.286 |
-| VOUT 1 ms after a burst (V), at least 1.0 | 1.136 / 1.134 | 1.174 / 1.170 | 1.084 / 1.083 |
-| The same with VREF at 0 V (V), at least 1.0 | 1.273 / 1.291 | 1.258 / 1.286 | 1.195 / 1.184 |
+| Peak VOUT after a 60 uA step (V), at most 1.32 | 1.2760 / 1.2780 | 1.3163 / 1.3241 | 1.2585 / 1.2608 |
+| Time to 90% of 60 uA (us), at most 2 | 1.55 / 1.52 | 1.77 / 1.89 | 1.84 / 1.88 |
+| Peak VOUT after a 34 uA step (V), at most 1.32 | 1.2635 / 1.2649 | 1.2982 / 1.3052 | 1.2447 / 1.2464 |
+| Time to 90% of 34 uA (us), at most 1.5 | 2.31 / 2.27 | 2.57 / 2.75 | 2.65 / 2.68 |
+| Loop phase margin, worst of light and full shunt (deg), at least 45 | 84.8 / 84.7 | 87.6 / 87.4 | 54.4 / 54.6 |
+| Cold-start current, worst of VREF 0 and 0.2 V (nA), at most 10 | 1.32 / 3.91 | 0.206 / 0.224 | 9.30 / 11.80 |
+| VREF-free trip (V), 1.25 to 1.45 | 1.413 / 1.387 | 1.332 / 1.440 | 1.289 / 1.286 |
+| VOUT 1 ms after a burst (V), at least 1.0 | 1.136 / 1.134 | 1.174 / 1.172 | 1.084 / 1.082 |
+| The same with VREF at 0 V (V), at least 1.0 | 1.273 / 1.291 | 1.258 / 1.282 | 1.195 / 1.184 |
 | Clamp idle current at VOUT = 1.0 V (nA) | 0.699 / 0.690 | 0.043 / 0.042 | 15.5 / 15.5 |
 
-Three rows that the schematic met are missed on the extraction, each at one corner and each where the schematic had little margin: `clamp_step_peak` at slow_cold (1.3247 V against 1.32 V), `clamp_vref_free` at slow_cold (1.454 V against 1.45 V) and `clamp_cold_start` at fast_hot (11.98 nA against 10 nA). They are listed in `signoff/pending`. `clamp_step34_catch` was already open and stays open.
+Two rows that the schematic met are missed on the extraction, each at one corner where the schematic had little margin: `clamp_step_peak` at slow_cold (1.3241 V against 1.32 V) and `clamp_cold_start` at fast_hot (11.80 nA against 10 nA). They are listed in `signoff/pending`. With every wiring capacitor deleted from the extracted deck of `clamp_cold` at fast_hot, the cold-start current is 10.0 nA, and the schematic with `pre_layout=0` reads 9.18 nA, so about 1.8 nA of the miss comes from the wiring and 0.7 nA from the drawn devices. `clamp_vref_free` holds at slow_cold with 10 mV to spare. `clamp_step34_catch` was already open and stays open.
 
-`overvoltage` at slow_cold on the extracted clamp (`signoff sim signoff/vetrel.toml overvoltage --corner slow_cold`, 9 minutes) reads 1.2832 V of lv stress, 1.4795 V with VREF not started, a lowest VOUT of 1.2217 V and a final slope of 31.0 mV/us, against 1.283 V, 1.482 V, 1.222 V and 30.3 mV/us in the last CI run on the schematic clamp. The other whole-circuit benches (`sensitivity`, `sens_search`, `system`) and `overvoltage` at tt and fast_hot were not run on the extracted clamp.
+`overvoltage` at slow_cold on an earlier extraction of the clamp, with the floorplan of the first bullet below and the sense shield (`signoff sim signoff/vetrel.toml overvoltage --corner slow_cold`, 9 minutes), reads 1.2832 V of lv stress, 1.4795 V with VREF not started, a lowest VOUT of 1.2217 V and a final slope of 31.0 mV/us, against 1.283 V, 1.482 V, 1.222 V and 30.3 mV/us in the last CI run on the schematic clamp. The other whole-circuit benches (`sensitivity`, `sens_search`, `system`) and `overvoltage` at tt and fast_hot were not run on the extracted clamp.
 
 ## What moved the figures
 
@@ -87,7 +88,7 @@ The first extraction, with the devices grouped by oxide and the tracks in the or
 
 Three changes brought the clamp back near the schematic at tt:
 
-- The devices are placed by function, so that every femtoamp node stays within one part of the floorplan (free_gate spans 6 um of channel, vfree 26 um). The wiring capacitance fell to 174 fF, and is 183 fF with the shield and the dummy gates.
+- The devices are placed by function, so that every femtoamp node stays within one part of the floorplan (free_gate spans 10 um of channel, vfree 26 um). The wiring capacitance fell to 174 fF, and is 189 fF in the final drawing with the shield and the dummy gates.
 - The channel tracks are ordered by what each node does on a VOUT ramp. sense and ok lie between nets that stay low, and vfree and free_gate between nets that rise with VOUT.
 - A grounded Metal3 shield runs between sense and the rest of the channel, and det_mirror is the last device of its row, so that sense couples to rising nets by less than 0.8 fF against 10 fF to VSS.
 
@@ -95,4 +96,4 @@ Both directions matter. With free_gate's track moved beside the shield, the slow
 
 The rest of the difference comes from the devices. Magic's netlist sets `pre_layout=0` on every MOS, which drops the kit's pre-layout allowance for overlap capacitance. Added to every clamp device of the schematic deck (the deck that `signoff sim ... --schematic` writes, run again in ngspice), it moves the VREF-free trip at slow_cold from 1.332 V to 1.408 V and the held shunt current at slow_cold from 134.8 uA to 390 uA. Splitting the pair and the load into 1 um fingers in the same deck moved the held current at slow_cold by 1.7 uA only.
 
-Deleting the capacitors of GATE and the stack nodes from the extracted deck of `clamp_step` at slow_cold brings the peak from 1.3246 V to 1.3146 V, so those wires cost about 10 mV of the catch. A floorplan with the GATE track at two thirds of its length (11.9 fF instead of 15.5 fF) read 1.3244 V and was not kept. The schematic's catch at slow_cold has 3.7 mV of margin, which the wiring of GATE and the stack uses up.
+Deleting the capacitors of GATE from the extracted deck of `clamp_step` at slow_cold brought the peak from 1.3247 V to 1.3164 V, the schematic's figure, and deleting only GATE's 6.2 fF to VSS brought it to 1.3197 V. The driver therefore sits beside free_inject, and the shunt and the stack lie under them, which shortens GATE from 50 um to 23 um of channel. GATE's track is 0.3 um wide. GATE now carries 11.5 fF against 15.5 fF, and the peak is 1.3241 V, 0.6 mV better. The drive track lies beside the grounded shield, so that it couples 2.4 fF to VOUT and 31 fF to VSS, which made no difference to the peak. The same move took the VREF-free trip at slow_cold from 1.454 V to 1.440 V. The schematic's catch at slow_cold has 3.7 mV of margin, which the remaining wiring of GATE and the stack uses up.
