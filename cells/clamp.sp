@@ -37,16 +37,16 @@ xhold drive ok VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=
 xhold_cap VSS drive VSS VSS sg13_hv_nmos w=12u l=12u ad=4.08p as=4.08p pd=24.7u ps=24.7u
 
 * gate driver
-xdriver GATE drive VOUT VOUT sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdriver GATE drive VOUT VOUT sg13_lv_pmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * gate stack
 * Four diodes in their own p-wells put the shunt gate at four times the driver's diode
 * voltage, so the shunt current grows with about the fourth power of the driver current and a
 * 60 uA step is caught within 70 to 100 mV.
-xstack4 GATE GATE stack3 stack3 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xstack3 stack3 stack3 stack2 stack2 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xstack2 stack2 stack2 stack1 stack1 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xstack1 stack1 stack1 VSS VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xstack4 GATE GATE stack3 stack3 sg13_lv_nmos w=1.5u l=0.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xstack3 stack3 stack3 stack2 stack2 sg13_lv_nmos w=1.5u l=0.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xstack2 stack2 stack2 stack1 stack1 sg13_lv_nmos w=1.5u l=0.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xstack1 stack1 stack1 VSS VSS sg13_lv_nmos w=1.5u l=0.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * shunt, hv for its leakage at VGS = 0
 xshunt VOUT GATE VSS VSS sg13_hv_nmos w=15u l=0.45u ng=3 ad=3.4p as=3.4p pd=24u ps=24u
@@ -59,9 +59,9 @@ xfree1 free1 free1 VOUT VOUT sg13_hv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.7u p
 xfree2 free2 free2 free1 free1 sg13_hv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xfree3 vfree vfree free2 free2 sg13_hv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xfree_leak vfree VSS VSS VSS sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xfree_pull free_gate vfree VSS VSS sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xfree_pull free_gate vfree VSS VSS sg13_hv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xfree_load free_gate VSS VOUT VOUT sg13_hv_pmos w=0.15u l=40u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xfree_inject GATE free_gate VOUT VOUT sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xfree_inject GATE free_gate VOUT VOUT sg13_lv_pmos w=4u l=1.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * VREF-free release on a falling VOUT
 * The leaker alone needs milliseconds to bring vfree down at 0 C, so a falling VOUT pulls fall
