@@ -6,7 +6,7 @@ The picture is written by `make layout-png`.
 
 ## Floorplan
 
-`layout/clamp.py` draws the clamp of `cells/clamp.sp` (commit 3a834ad) as two rows of devices that face each other across a routing channel. The top row holds the PMOS devices in an n-well at VOUT, with its n+ tap strip along the far edge. The bottom row holds the NMOS devices, mirrored, with the guard ring's bottom side as their substrate tap. Every device is a kit PCell, with its gates joined under a poly head on the channel side. Each device terminal is taken straight into the channel, on Metal2 from the top row and on Metal4 from the bottom row, to one Metal3 track for its net. Sources on VOUT (top row) and VSS (bottom row) also run on Metal1 to the tap strip behind them.
+`layout/clamp.py` draws the clamp of `cells/clamp.sp` as of commit 7d6d94a as two rows of devices that face each other across a routing channel. The top row holds the PMOS devices in an n-well at VOUT, with its n+ tap strip along the far edge. The bottom row holds the NMOS devices, mirrored, with the guard ring's bottom side as their substrate tap. Every device is a kit PCell, with its gates joined under a poly head on the channel side. Each device terminal is taken straight into the channel, on Metal2 from the top row and on Metal4 from the bottom row, to one Metal3 track for its net. Sources on VOUT (top row) and VSS (bottom row) also run on Metal1 to the tap strip behind them.
 
 | Group | Devices, left to right | Row |
 |---|---|---|
@@ -39,14 +39,14 @@ To add a group of devices, give each device a line in the `DEVICES` table (kind,
 
 ## Checks
 
-`make layout` draws both blocks and writes the clamp's extraction with `signoff extract signoff/clamp.toml clamp --to build/pex`. The clamp's steps take 2.7 s (drawing) and 1.6 s (extraction), and `make layout` takes about 11 s for both blocks. `signoff run signoff/clamp.toml` takes 10 to 14 s on two cores (DRC 9 to 13 s, the block row 8 s for three corners).
+`make layout` draws both blocks and writes the clamp's extraction with `signoff extract signoff/clamp.toml clamp --to build/pex`. The clamp's steps take 2.7 s (drawing) and 1.6 s (extraction), and `make layout` takes 7 to 11 s for both blocks. `signoff run signoff/clamp.toml` takes 10 to 14 s on two cores (DRC 9 to 13 s, the block row 8 s for three corners).
 
 | Check (`signoff run signoff/clamp.toml`) | Result |
 |---|---|
 | drc | 0 errors |
 | lvs | match (netgen: circuits match uniquely) |
-| pex | 188.6 fF of wiring (`clamp.wiring_fF`), the extraction matches the schematic |
-| area | 6525 um2 (`clamp.area_um2`) |
+| pex | 189.0 fF of wiring (`clamp.wiring_fF`), the extraction matches the schematic |
+| area | 6562 um2 (`clamp.area_um2`) |
 
 Signoff's own extraction serves the clamp, so `layout/extract.py` is not used for it. Magic gives each stack diode the body of its isolated p-well, which is what the schematic has (bulk on source), so LVS matches. The isolboxes' own junctions (p-well to nBuLay to substrate) are in neither netlist, because the schematic holds no isolbox.
 
@@ -56,10 +56,10 @@ Signoff's own extraction serves the clamp, so `layout/extract.py` is not used fo
 
 | `signoff sim signoff/clamp.toml clamp_hold --corner C` | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Schematic (`--schematic`), uA | 1010.7 | 134.8 | 1146.2 |
-| Extracted, uA (`signoff run signoff/clamp.toml`) | 1010.9 | 66.2 | 1147.4 |
+| Schematic (`--schematic`), uA | 1010.0 | 114.2 | 1116.9 |
+| Extracted, uA (`signoff run signoff/clamp.toml`) | 1010.3 | 47.3 | 1120.9 |
 
-At slow_cold the amplifier's tail carries only nanoamps, so the held current rests on leakage at the drive node and moves with every femtofarad and with the model's layout flag (see below). The floorplans tried read 516, 107 and 66 uA there. The row's 60 uA is the current that the clamp must carry, and the margin above it at slow_cold is small.
+At slow_cold the amplifier's tail carries only nanoamps, so the held current rests on leakage at the drive node and moves with every femtofarad and with the model's layout flag (see below). With the earlier sizes (stack diodes of 1 um, driver of 2 um) the floorplans tried read 516, 107 and 66 uA there against 134.8 uA on the schematic. The row's 60 uA is the current that the clamp must carry, so the extracted clamp misses it at slow_cold, and `signoff run signoff/clamp.toml` ends SIGNOFF OPEN with the row in `signoff/pending`. In `clamp_step` the fast path still catches 60 uA at slow_cold, but the held run shows that the amplifier alone cannot keep that current at 1.30 V.
 
 ## Clamp benches on the extraction
 
@@ -67,22 +67,24 @@ Every bench of `signoff/vetrel.toml` that uses `clamp` now simulates `build/pex/
 
 | Figure, schematic / extracted | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Peak VOUT after a 60 uA step (V), at most 1.32 | 1.2760 / 1.2780 | 1.3163 / 1.3241 | 1.2585 / 1.2608 |
-| Time to 90% of 60 uA (us), at most 2 | 1.55 / 1.52 | 1.77 / 1.89 | 1.84 / 1.88 |
-| Peak VOUT after a 34 uA step (V), at most 1.32 | 1.2635 / 1.2649 | 1.2982 / 1.3052 | 1.2447 / 1.2464 |
-| Time to 90% of 34 uA (us), at most 1.5 | 2.31 / 2.27 | 2.57 / 2.75 | 2.65 / 2.68 |
-| Loop phase margin, worst of light and full shunt (deg), at least 45 | 84.8 / 84.7 | 87.6 / 87.4 | 54.4 / 54.6 |
-| Cold-start current, worst of VREF 0 and 0.2 V (nA), at most 10 | 1.32 / 3.91 | 0.206 / 0.224 | 9.30 / 11.80 |
-| VREF-free trip (V), 1.25 to 1.45 | 1.413 / 1.387 | 1.332 / 1.440 | 1.289 / 1.286 |
-| VOUT 1 ms after a burst (V), at least 1.0 | 1.136 / 1.134 | 1.174 / 1.172 | 1.084 / 1.082 |
-| The same with VREF at 0 V (V), at least 1.0 | 1.273 / 1.291 | 1.258 / 1.282 | 1.195 / 1.184 |
-| Clamp idle current at VOUT = 1.0 V (nA) | 0.699 / 0.690 | 0.043 / 0.042 | 15.5 / 15.5 |
+| Peak VOUT after a 60 uA step (V), at most 1.32 | 1.2765 / 1.2779 | 1.3070 / 1.3138 | 1.2609 / 1.2631 |
+| Time to 90% of 60 uA (us), at most 2 | 1.67 / 1.64 | 1.60 / 1.70 | 1.94 / 1.99 |
+| Peak VOUT after a 34 uA step (V), at most 1.32 | 1.2639 / 1.2651 | 1.2904 / 1.2964 | 1.2461 / 1.2480 |
+| Time to 90% of 34 uA (us), at most 1.5 | 2.45 / 2.43 | 2.31 / 2.45 | 2.74 / 2.80 |
+| Loop phase margin, worst of light and full shunt (deg), at least 45 | 84.8 / 84.7 | 87.6 / 87.4 | 54.0 / 54.0 |
+| Cold-start current, worst of VREF 0 and 0.2 V (nA), at most 10 | 1.316 / 3.857 | 0.206 / 0.224 | 9.209 / 8.920 |
+| VREF-free trip (V), 1.25 to 1.45 | 1.315 / 1.329 | 1.046 / 1.301 | 1.316 / 1.311 |
+| VOUT 1 ms after a burst (V), at least 1.0 | 1.136 / 1.133 | 1.175 / 1.176 | 1.084 / 1.082 |
+| The same with VREF at 0 V (V), at least 1.0 | 1.257 / 1.264 | 1.055 / 1.215 | 1.211 / 1.207 |
+| Clamp idle current at VOUT = 1.0 V (nA) | 0.701 / 0.692 | 0.0435 / 0.0423 | 15.542 / 15.528 |
 
-Two rows that the schematic met are missed on the extraction, each at one corner where the schematic had little margin: `clamp_step_peak` at slow_cold (1.3241 V against 1.32 V) and `clamp_cold_start` at fast_hot (11.80 nA against 10 nA). They are listed in `signoff/pending`. With every wiring capacitor deleted from the extracted deck of `clamp_cold` at fast_hot, the cold-start current is 10.0 nA, and the schematic with `pre_layout=0` reads 9.18 nA, so about 1.8 nA of the miss comes from the wiring and 0.7 nA from the drawn devices. `clamp_vref_free` holds at slow_cold with 10 mV to spare. `clamp_step34_catch` was already open and stays open.
+On the extraction every clamp row of `signoff/vetrel.toml` is met except `clamp_step34_catch`, which stays open as before. The cell's sizes of commit 7d6d94a were chosen on the extraction, and the schematic with those sizes misses `clamp_vref_free` at slow_cold (1.046 V), which the extraction meets (1.301 V). The catch at fast_hot (1.99 us against 2 us) and the cold-start current at fast_hot (8.92 nA against 10 nA) have little margin.
 
-`overvoltage` at slow_cold on an earlier extraction of the clamp, with the floorplan of the first bullet below and the sense shield (`signoff sim signoff/vetrel.toml overvoltage --corner slow_cold`, 9 minutes), reads 1.2832 V of lv stress, 1.4795 V with VREF not started, a lowest VOUT of 1.2217 V and a final slope of 31.0 mV/us, against 1.283 V, 1.482 V, 1.222 V and 30.3 mV/us in the last CI run on the schematic clamp. The other whole-circuit benches (`sensitivity`, `sens_search`, `system`) and `overvoltage` at tt and fast_hot were not run on the extracted clamp.
+`overvoltage` at slow_cold on an earlier extraction of the clamp, with the sizes before commit 7d6d94a, the floorplan of the first bullet below and the sense shield (`signoff sim signoff/vetrel.toml overvoltage --corner slow_cold`, 9 minutes), reads 1.2832 V of lv stress, 1.4795 V with VREF not started, a lowest VOUT of 1.2217 V and a final slope of 31.0 mV/us, against 1.283 V, 1.482 V, 1.222 V and 30.3 mV/us in the last CI run on the schematic clamp. The other whole-circuit benches (`sensitivity`, `sens_search`, `system`) and `overvoltage` at tt and fast_hot were not run on the extracted clamp.
 
 ## What moved the figures
+
+The runs in this section used the cell before commit 7d6d94a (stack diodes of 1 um, a driver of 2 um, free_pull of 4 um and free_inject 1 um long).
 
 The first extraction, with the devices grouped by oxide and the tracks in the order the nets were met, read a VREF-free trip of 1.028 V and a cold-start current of 64.5 nA at tt (`signoff sim signoff/vetrel.toml clamp_free clamp_cold --corner tt`), against 1.413 V and 1.32 nA on the schematic. Its wiring capacitance was 300 fF. The clamp holds several nodes with femtoamps: free_gate (a 0.15/40 PMOS pull-up), vfree (an off-state leaker), sense (the off current of det_sink) and the latch nodes ok and okb. A few femtofarads of wire from such a node to a net that rises with VOUT, or to VSS, moves it during a VOUT ramp, which the schematic does not show.
 
