@@ -77,7 +77,7 @@ Every bench of `signoff/vetrel.toml` that uses `clamp` now simulates `build/pex/
 | The same with VREF at 0 V (V), at least 1.0 | 1.273 / 1.291 | 1.258 / 1.286 | 1.195 / 1.184 |
 | Clamp idle current at VOUT = 1.0 V (nA) | 0.699 / 0.690 | 0.043 / 0.042 | 15.5 / 15.5 |
 
-Three rows that the schematic met are missed on the extraction, each at one corner and each where the schematic had little margin: `clamp_step_peak` at slow_cold (1.3247 V against 1.32 V), `clamp_vref_free` at slow_cold (1.454 V against 1.45 V) and `clamp_cold_start` at fast_hot (11.98 nA against 10 nA). They are listed in `signoff/pending`. `clamp_step34_catch` was already open and stays open.
+The three rows that the schematic met and this extraction missed (`clamp_step_peak` at slow_cold, `clamp_vref_free` at slow_cold and `clamp_cold_start` at fast_hot) are met with new sizes of the gate stack, the driver, free_pull and free_inject, as described in `clamp-extracted-rows.md`. The table above holds the figures of the first drawn cell.
 
 `overvoltage` at slow_cold on the extracted clamp (`signoff sim signoff/vetrel.toml overvoltage --corner slow_cold`, 9 minutes) reads 1.2832 V of lv stress, 1.4795 V with VREF not started, a lowest VOUT of 1.2217 V and a final slope of 31.0 mV/us, against 1.283 V, 1.482 V, 1.222 V and 30.3 mV/us in the last CI run on the schematic clamp. The other whole-circuit benches (`sensitivity`, `sens_search`, `system`) and `overvoltage` at tt and fast_hot were not run on the extracted clamp.
 
