@@ -18,6 +18,6 @@ A probe of the fast_hot deck shows vfree back at 0 V within 0.5 us of the drop, 
 
 ## Tried
 
-A 0.15/10 load with the inject PMOS cut to 1 um (two 0.5 um fingers, L 1.5 um), and the VREF-free stack widened to 8 um to bring the trip back into its window, met the row at every corner (1.108 V at tt, 1.170 V at slow_cold, 1.152 V at fast_hot) and kept the trip at 1.353, 1.308 and 1.339 V. The same cell read 23.4 nA in `clamp_cold` at tt with VREF held at 0.2 V, against at most 10 nA. The clamp's own nodes were quiet in that run (GATE at 10 mV, free_gate at VOUT), and sense had reached 0.19 V at 12 ms, so the current comes from the reference-valid latch beginning to set just under its threshold, which is the open point `clamp_latch_threshold`. Reverting the load or the stack width in the extracted deck did not change the 23.4 nA. The cell was kept without this change, so the sag row stays open in `signoff/pending`.
+A 0.15/10 load with the inject PMOS cut to 1 um (two 0.5 um fingers, L 1.5 um), and the VREF-free stack widened to 8 um to bring the trip back into its window, met the row at every corner (1.108 V at tt, 1.170 V at slow_cold, 1.152 V at fast_hot) and kept the trip at 1.353, 1.308 and 1.339 V. The same cell read 23.4 nA in `clamp_cold` at tt with VREF held at 0.2 V, against at most 10 nA. The clamp's own nodes were quiet in that run (GATE at 10 mV, free_gate at VOUT), and sense had reached 0.19 V at 12 ms with okb falling. This points to the reference-valid latch beginning to set just under its threshold (the open point `clamp_latch_threshold`), but the branch that carries the 23.4 nA was not found. Reverting the load or the stack width in the extracted deck did not change the 23.4 nA. The cell was kept without this change, so the sag row stays open in `signoff/pending`.
 
 The runs were `signoff sim signoff/vetrel.toml clamp_free clamp_sag clamp_cold clamp_burst_free clamp_loop clamp_step clamp_step34 clamp_burst --corner tt,slow_cold,fast_hot -j 2` on that cell. Every other clamp row was met there: trip 1.353 / 1.308 / 1.339 V, cold start 4.02 / 0.243 / 9.02 nA at VREF 0 V and 0.2 V except the tt case above, step peak 1.2779 / 1.3114 / 1.2635 V.

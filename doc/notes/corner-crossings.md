@@ -21,3 +21,18 @@ These cases are listed under `corner_crossings` in `signoff/pending`, with the f
 | `clamp_free` at ff, 0 C and ss, 70 C | Trip at 1.550 V and 1.233 V | 1.25 to 1.45 V |
 
 `idle` reads 41.6 nA at ff, 70 C (pgood 26.1 nA, clamp 15.5 nA). The row holds at typical only, where it reads 2.0 nA, but the draw grows about 300 times from ss at 0 C to ff at 70 C because both blocks take their bias from a leakage-based reference.
+
+## Clamp cases on the extracted clamp
+
+The clamp's cases were run again on the extracted clamp with the sizes of `clamp-extracted-rows.md` (`signoff sim doc/records/crossings.toml clamp_loop clamp_cold clamp_free --corner ss_hot,ff_cold -j 2`). `doc/records/crossings.txt` was not rewritten, because `make crossings` was not run.
+
+| Case | Figure | Limit |
+|---|---|---|
+| `clamp_loop` at ss, 70 C | No unity-gain crossing at either shunt current | at least 45 deg |
+| `clamp_loop` at ff, 0 C | 85.3 deg | at least 45 deg |
+| `clamp_cold` at ff, 0 C | 16.5 nA with VREF at 0 V, 33.1 nA with VREF held at 0.2 V | at most 10 nA |
+| `clamp_cold` at ss, 70 C | 1.71 nA | at most 10 nA |
+| `clamp_free` at ff, 0 C and ss, 70 C | Trip at 1.522 V and 1.218 V | 1.25 to 1.45 V |
+
+All four clamp cases stay open. The cold-start case at ff, 0 C read 15.7 nA on the schematic clamp and is worse on the extraction.
+
