@@ -11,7 +11,7 @@ xref_diode VREF VREF VSS VSS sg13_hv_nmos w=3.8u l=7.9u ad=1.29p as=1.29p pd=8.3
 * start-up kick
 * kick stays high and charges VREF from VOUT until VREF nears its final value. Its load is
 * biased from the top divider unit, a defined current that grows only slowly with VOUT.
-xkick_load kick div10 VOUT VOUT sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xkick_load kick div10 VOUT VOUT sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xkick_sense kick VREF VSS VSS sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xkick VOUT kick VREF VSS sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -44,10 +44,20 @@ xhyst_cap VOUT div10 VOUT VOUT sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u
 xcap_top CTAP VOUT CTAP CTAP sg13_hv_pmos w=3.2u l=3.2u ad=1.09p as=1.09p pd=7.1u ps=7.1u
 xcap_bottom VSS CTAP VSS VSS sg13_hv_nmos w=7.5u l=7.5u ad=2.55p as=2.55p pd=15.7u ps=15.7u
 
-* static bias, mirrored from the reference diode
-* The bias vanishes while VREF is low, so power-good cannot rise before the reference is up.
-xcbias_n cbias VREF VSS VSS sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* static bias from gate leakage
+* The bias is the gate tunnelling current of a thin-oxide PMOS, which spreads about 22 times
+* from slow_cold to fast_hot, where a mirror of the reference spreads about 250 times. The
+* switch stays open while kick is high, so power-good cannot rise before the reference is up.
 xcbias_p cbias cbias VOUT VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbias_switch gbias kick cbias VOUT sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbias_source VOUT leak VOUT VOUT sg13_lv_pmos w=7u l=7u ad=2.38p as=2.38p pd=14.68u ps=14.68u
+xbias_diode leak leak VSS VSS sg13_hv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.7u ps=16.7u
+xbias_mirror gbias leak VSS VSS sg13_hv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.7u ps=16.7u
+
+* bias hold
+* Holds the gate of the PMOS mirrors while VOUT ramps, so their currents grow about e-fold
+* for every 30 mV of VOUT rise until they charge 1 pF at the ramp rate.
+xbias_hold gbias VSS cap_cmim w=26u l=26u
 
 * ramp bias
 * The capacitor (about 1 pF in accumulation) turns dVOUT/dt into about 1 nA per mV/us, and the
@@ -66,8 +76,8 @@ xramp_gate rgate VREF VSS VSS sg13_hv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.7
 xctail ctail cbias VOUT VOUT sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.7u ps=8.7u
 xcin_tap cout PTAP ctail VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcin_ref cdiode VREF ctail VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcload_diode cdiode cdiode VSS VSS sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcload cout cdiode VSS VSS sg13_hv_nmos w=1.7u l=4u ad=0.58p as=0.58p pd=4.08u ps=4.08u
+xcload_diode cdiode cdiode VSS VSS sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcload cout cdiode VSS VSS sg13_hv_nmos w=1.7u l=2u ad=0.58p as=0.58p pd=4.08u ps=4.08u
 
 * second stage
 xcs_n trip cout VSS VSS sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -78,7 +88,7 @@ xcs_p trip cbias armed VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps
 * Until both have fallen, trip has no pull-up and PG stays low.
 xcs_enable csource kick VOUT VOUT sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcs_arm armed low csource VOUT sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xlow_load low div10 VOUT VOUT sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xlow_load low div10 VOUT VOUT sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xlow_sense low PTAP VSS VSS sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * trip keeper, biased from the divider
