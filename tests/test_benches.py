@@ -33,3 +33,14 @@ def test_storage_capacitor_is_bounded():
 def test_no_charging_current_fails():
     with pytest.raises(ValueError, match="nothing charges"):
         system.storage_farads(-2e-9, 1e-6)
+
+
+def test_pg_load_scales_with_the_storage_capacitor():
+    # 2 pF on the board's 1 nF becomes 4 fF on 2 pF
+    lines = system.scaled_pg_load(["xdut", "cpg pg 0 2p", "vant"], 2e-12)
+    assert lines == ["xdut", "cpg pg 0 4.0000e-15", "vant"]
+
+
+def test_missing_pg_load_fails():
+    with pytest.raises(ValueError, match="no single line"):
+        system.scaled_pg_load(["xdut", "cpg pg 0 1p"], 2e-12)

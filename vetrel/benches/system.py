@@ -10,6 +10,9 @@ RISE_VOLTS = 0.25
 RISE_SHARE = 0.5
 STOP_VOLTS = 0.9
 LOAD_OHMS = 1e9
+BOARD_FARADS = 1e-9
+PG_BOARD_LOAD = "cpg pg 0 2p"
+PG_BOARD_FARADS = 2e-12
 
 
 def estimate_current(signoff, folder, code):
@@ -27,8 +30,19 @@ def storage_farads(current, seconds):
     return min(max(current * seconds / RISE_VOLTS, 0.5e-12), 200e-12)
 
 
+def scaled_pg_load(body, farads):
+    """The circuit's lines with the board's load on PG scaled by the storage capacitor's ratio to 1 nF."""
+    if body.count(PG_BOARD_LOAD) != 1:
+        raise ValueError(f"the circuit has no single line '{PG_BOARD_LOAD}' to scale")
+    # Scale the PG load with the storage, because 2 pF on PG beside a few picofarads of storage
+    # pulls VOUT down by a third as PG rises, where the board's 1 nF loses 2 mV.
+    return [f"cpg pg 0 {PG_BOARD_FARADS * farads / BOARD_FARADS:.4e}" if line == PG_BOARD_LOAD else line
+            for line in body]
+
+
 def deck(signoff, code, farads, state):
     body, nodes = decks.circuit(signoff, decks.straps(code), True)
+    body = scaled_pg_load(body, farads)
     end = CYCLES * rf.PERIOD
     lines = decks.head("normal mode charge to power-good", signoff)
     lines += [".option method=trap"] + body + rf.antenna_lines(INPUT_DBM)
