@@ -31,19 +31,20 @@ The chain is drawn, and every row whose bench uses `chain` (sensitivity, overvol
 | sg13_lv stress at -6 dBm (V) | at most 1.5 | 1.266 | 1.283 | 1.248 | extracted chain | met |
 | sg13_lv stress at -6 dBm, VREF not started (V) | at most 1.5 | 1.411 | 1.482 | 1.411 | extracted chain | met |
 | Pad ESD diode to VSS, peak forward current at -6 dBm (mA) | printed | 0.169 | 0.176 | 0.164 | extracted chain | |
-| Power-good rise (V) | 0.92 to 1.08 | 0.998 | 1.011 | 0.978 | schematic | met |
-| Power-good hysteresis (mV) | at least 50 | 96.3 | 107.5 | 92.3 | schematic | met |
-| Power-good rise, 30 samples, mean +-3 sigma (V) | 0.92 to 1.08 | 0.970 to 1.023 | 0.983 to 1.036 | 0.950 to 1.005 | schematic | met |
-| Power-good hysteresis, 30 samples, mean -3 sigma (mV) | at least 50 | 93.0 | 103.5 | 89.5 | schematic | met |
-| Power-good rise at the board's -18 dBm ramp (V) | 0.92 to 1.08 | 1.019 | 1.030 | 0.990 | schematic | met |
-| The same, 30 samples, mean +-3 sigma (V) | 0.92 to 1.08 | 0.989 to 1.045 | 1.000 to 1.056 | 0.961 to 1.016 | schematic | met |
+| Power-good rise (V) | 0.92 to 1.08 | 0.997 | 1.009 | 0.977 | schematic | met |
+| Power-good hysteresis (mV) | at least 50 | 96.0 | 102.1 | 93.5 | schematic | met |
+| Power-good rise, 30 samples, mean +-3 sigma (V) | 0.92 to 1.08 | 0.954 to 1.049 | 0.966 to 1.061 | 0.933 to 1.029 | schematic | met |
+| Power-good hysteresis, 30 samples, mean -3 sigma (mV) | at least 50 | 92.3 | 98.4 | 88.5 | schematic | met |
+| Power-good rise at the board's -18 dBm ramp (V) | 0.92 to 1.08 | 1.010 | 1.009 | 0.987 | schematic | met |
+| The same, 30 samples, mean +-3 sigma (V) | 0.92 to 1.08 | 0.966 to 1.063 | 0.962 to 1.066 | 0.943 to 1.041 | schematic | met |
+| Power-good rise, VOUT at 0.1 V/us from a settled 0.88 V (V) | 0.92 to 1.08 | 1.060 | 1.082 | 1.043 | schematic | missed, open |
 | PG while VOUT holds at 0.90 V for 5 ms (mV) | at most 200 | 0.23 | 0.43 | 0.26 | schematic | met |
-| Start-up rise (V) | 0.92 to 1.08 | 1.006 | 1.032 | 0.978 | schematic | met |
-| Detector and clamp at VOUT = 1.0 V (nA) | at most 20 | 1.99 | | | schematic | met |
-| Clamp loop phase margin, light and full shunt (deg) | at least 45 | 84.8 | 87.6 | 54.4 | schematic | met |
-| Clamp, 60 uA step: peak VOUT (V) and time to 90% (us) | 1.32 and 2 | 1.276, 1.55 | 1.316, 1.77 | 1.259, 1.84 | schematic | met |
-| Clamp, 34 uA step: time to 90% (us) | at most 1.5 | 2.31 | 2.57 | 2.65 | schematic | missed, open |
-| VOUT 1 ms after a burst, VREF started / held at 0 (V) | at least 1.0 | 1.136 / 1.273 | 1.174 / 1.258 | 1.084 / 1.195 | schematic | met |
+| Start-up rise (V) | 0.92 to 1.08 | 1.002 | 1.018 | 0.976 | schematic | met |
+| Detector and clamp at VOUT = 1.0 V (nA) | at most 20 | 3.04 | | | schematic | met |
+| Clamp loop phase margin, light and full shunt (deg) | at least 45 | 84.9 | 87.6 | 54.3 | schematic | met |
+| Clamp, 60 uA step: peak VOUT (V) and time to 90% (us) | 1.32 and 2 | 1.276, 1.55 | 1.316, 1.77 | 1.259, 1.85 | schematic | met |
+| Clamp, 34 uA step: time to 90% (us) | at most 1.5 | 2.31 | 2.57 | 2.68 | schematic | missed, open |
+| VOUT 1 ms after a burst, VREF started / held at 0 (V) | at least 1.0 | 1.134 / 1.339 | 1.173 / 1.257 | 1.080 / 1.188 | schematic | met |
 | Clamp current in cold start, VREF down (nA) | at most 10 | 1.32 | 0.21 | 9.30 | schematic | met |
 | Clamp trip with VREF at 0 (V) | 1.25 to 1.45 | 1.413 | 1.332 | 1.289 | schematic | met |
 | Buffer error, ATEST - VOUT (mV) | within 10 | -0.25 | -0.36 | -0.18 | schematic | met |
@@ -52,10 +53,12 @@ The chain is drawn, and every row whose bench uses `chain` (sensitivity, overvol
 | Test drive amplitude at RFIN (V) | at least 0.3 | 0.447 | 0.425 | 0.456 | extracted chain | met |
 | Power-on reset release (V of VDD12) | at most 0.95 | 0.733 | 0.814 | 0.683 | schematic | met |
 | Chain input capacitance (fF) | at most 310 | 294.6 | 296.0 | 293.7 | extracted | met |
-| Whole circuit, normal mode, PG rise (V) | 0.92 to 1.08 | no value | no value | no value | extracted chain | open |
-| Whole circuit, test mode, count and output resistance | 2 cycles, 5% | no value | no value | no value | extracted chain | open |
+| Whole circuit, normal mode, PG rise (V) | 0.92 to 1.08 | 1.076 | no value | 1.054 | extracted chain | missed at slow_cold, open |
+| Whole circuit, test mode, count and output resistance | 2 cycles, 5% | 0, 1.11% | no value | no value | extracted chain | open at slow_cold and fast_hot |
 
-A blank cell means that the row is judged at tt only. `system` charges a storage capacitor scaled to 0.5 to 6.5 pF, so that VOUT ramps hundreds of times faster than on the board's 1 nF, and PG does not rise within the run at that ramp (`doc/notes/pgood-fast-ramp.md`). The board's own ramp is covered by the board-rate rows above. The chain is drawn with zero DRC errors. signoff's LVS can't read the kit's isolbox, so the match of the project's extraction against the schematic stands in for it and catches the planted missing well tie (`doc/notes/chain-layout.md`). `signoff/pending` lists every open row with its reason, and `doc/notes/` explains each design failure met so far.
+A blank cell means that the row is judged at tt only. The detector's rows, the 0.1 V/us row and the whole-circuit rows come from `signoff sim signoff/vetrel.toml BENCH --corner CORNER` runs of the reworked detector (`doc/notes/pgood-fast-ramp.md`, `doc/notes/system-pg-delay.md`), and so do the clamp rows, which share its reference. The RF rows above them were not rerun. They subtract the detector's draw, which at tt grew from 1.99 to 3.04 nA with the clamp.
+
+`system` charges a storage capacitor scaled to 0.5 to 6.5 pF, so that VOUT ramps at about 0.1 V/us, hundreds of times faster than on the board's 1 nF, and loads PG with the board's 2 pF scaled by the same ratio. The detector's rise at that rate is the 0.1 V/us row, and the board's own ramp is covered by the board-rate rows. In test mode (`system_test`) the tester clock runs at 25 MHz and VOUT charges 2 pF from 0.8 V, so that PG rises about 26 clocks after the count command at tt. The count is the charge time of the capacitance on VOUT, so on the board it grows with the ratio of that capacitance: the 1 nF storage capacitor there, against the 2 pF of the run plus about 4 pF that the detector's held bias draws while VOUT ramps. The output resistance is read from two settled load points, so it does not depend on the capacitor. The chain is drawn with zero DRC errors. signoff's LVS can't read the kit's isolbox, so the match of the project's extraction against the schematic stands in for it and catches the planted missing well tie (`doc/notes/chain-layout.md`). `signoff/pending` lists every open row with its reason, and `doc/notes/` explains each design failure met so far.
 
 ## Blocks
 
@@ -63,7 +66,7 @@ A blank cell means that the row is judged at tt only. `system` charges a storage
 |---|---|---|
 | `tank_trim` | RFIN pad and ESD diodes, four binary cap_cmim branches (11 fF LSB) switched to VSS by sg13_lv NMOS whose gates are the TRIM pins | none |
 | `chain_stage`, `chain` | One diode-connected sg13_lv NMOS (W 8u, L 0.35u) in its own isolated p-well tied to its anode, deep n-well at VOUT, and a 0.25 pF cap_cmim. Sixteen stages, odd nodes coupled to RFIN, drawn in two rows inside a grounded guard ring (`doc/chain_layout.png`) | none |
-| `pgood` | Self-biased reference (VREF about 0.36 V), matched PMOS divider with taps PTAP and CTAP, hysteretic comparator whose bias grows with dVOUT/dt, output inverters | VOUT |
+| `pgood` | Self-biased reference (VREF about 0.36 V), matched PMOS divider with taps PTAP and CTAP, hysteretic comparator biased from gate leakage, whose bias mirrors are held while VOUT ramps, output inverters | VOUT |
 | `clamp` | Amplifier comparing CTAP with VREF, held off by a reference-valid latch that only a VOUT power-up clears, driving an sg13_hv shunt through a stack of four diodes, so the shunt current grows with about the fourth power of the driver current. A VREF-free diode stack turns the shunt on between 1.29 and 1.41 V | VOUT |
 | `testdrive` | Tester clock gated by DRV, level-shifted, NMOS output stage on VDD33, 0.48 pF into RFIN | VDD33 |
 | `testmux` | Four sg13_hv transmission gates (VOUT, VREF, PTAP, GATE) with level shifters and a well switch on max(VOUT, VDD33) | VDD33 |

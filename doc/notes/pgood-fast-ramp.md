@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The `fast_ramp` bench holds VOUT at 0.88 V, then ramps it at 0.1 V/us to 1.1 V from a source behind 1 kohm on 2 pF, with the clamp and the powered-down test mux on the same nodes. This is the rate at which the RF runs charge their scaled storage capacitor. With the cell in `cells/pgood.sp` it reads as follows (`signoff sim doc/records/fast_ramp.toml fast_ramp --corner tt,slow_cold,fast_hot -j 2`):
+The `fast_ramp` bench holds VOUT at 0.88 V, then ramps it at 0.1 V/us to 1.1 V from a source behind 1 kohm on 2 pF, with the clamp and the powered-down test mux on the same nodes. This is the rate at which the RF runs charge their scaled storage capacitor. With the cell as it was before the third attempt below, it read as follows (`signoff sim` of the bench at tt, slow_cold and fast_hot):
 
 | Corner | rise_v (V) | delay_us | 30 mV/us (V) | 0.3 V/us (V) | start_rise_v (V) |
 |---|---|---|---|---|---|
@@ -35,6 +35,41 @@ Each variant was run with the block decks of `fast_ramp`, `startup`, `idle` and 
 
 The `startup` bench charges 1 nF through 10 Mohm, and at fast_hot VOUT settles close to the trip (about 0.979 V) with the detector and clamp drawing nearly all of the source's current. Any pull-up on trip that draws more current from VOUT as cout falls lowers VOUT through the 10 Mohm source, which pushes cout back up. The detector then holds VOUT at its threshold as a shunt regulator, the mechanism of `pgood-stall-at-threshold.md`. With a pull-up of only 1/16 of the bias plus a 150 fF capacitor, VOUT stopped at 0.9790 V. The present cell reaches 0.9798 V and raises PG there, so this row is met by less than a millivolt of VOUT.
 
+## Third attempt: gate-leakage bias and bias hold
+
+The comparator's bias now has a source that spreads less over the corners, and the gates of its PMOS mirrors are held while VOUT ramps.
+
+- The static bias is the gate tunnelling current of a thin-oxide PMOS (`xbias_source`, 7 x 7 um, source, drain and well on VOUT) into an hv NMOS diode, mirrored 1:1 into the bias diode `xcbias_p`. It spreads about 22 times from slow_cold to fast_hot, against about 250 times for the mirror of the reference diode that it replaces. A PMOS switch gated by kick keeps the bias off until the reference is up, as the series device on VREF did before. Note that this bias rests on the kit's model of gate tunnelling.
+- A 1 pF MIM capacitor from the mirror gates (`gbias`) to VSS holds them while VOUT rises, so the tail, the second-stage pull-up and the bias diode grow about e-fold for every 30 mV of VOUT rise, until the diode carries 1 pF times the ramp rate. At the board's rates this adds at most 1.6 nA, and at a standstill it adds nothing.
+- The comparator's NMOS load mirror is 2 um long instead of 4 um, which halves the capacitance of cdiode that the mirror must slew as the tail current grows.
+- The kick and low loads are 2 um long instead of 1 um, which takes about 0.9 nA off the draw at fast_hot near the trip.
+
+The block figures come from `signoff sim signoff/vetrel.toml BENCH --corner tt,slow_cold,fast_hot -j 2` with the committed cell.
+
+| Corner | rise_v (V) | delay_us | 30 mV/us (V) | 0.3 V/us (V) | start_rise_v (V) | `startup` rise (V) |
+|---|---|---|---|---|---|---|
+| tt | 1.060 | 0.68 | 1.033 | 1.091 | 1.026 | 1.002 |
+| slow_cold | 1.082 | 0.89 | 1.046 | 1.092 | 1.098 | 1.018 |
+| fast_hot | 1.043 | 0.51 | 1.013 | 1.084 | 1.051 | 0.976 |
+
+`fast_ramp` is met at tt and fast_hot and missed at slow_cold by 1.8 mV. At 0.3 V/us PG still rises at the end of the ramp. Every row that was met before stays met: `powergood` rise 0.977 to 1.009 V with 93 to 102 mV of hysteresis, its 30 mismatch samples 0.933 to 1.061 V (mean +-3 sigma), `board_ramp` 0.987 to 1.010 V and 0.943 to 1.066 V over the samples, `board_hold` 0.43 mV, `idle` 3.04 nA at tt, and the clamp benches within 4 mV and 0.03 us of their earlier figures. The shorter load mirror raises the mismatch spread of the rise from 11 to 16 mV (one sigma at VOUT), which leaves 13 mV to the row's 0.92 V at fast_hot.
+
+### Further variants of this attempt
+
+These were run in ngspice on copies of the run decks that the commands above wrote, with only the cell changed.
+
+| Change | Effect |
+|---|---|
+| Gate-leakage sink from a thin-oxide NMOS (3 x 3 um) in place of the PMOS source | 1.088 V at slow_cold. It spreads about 40 times, because its oxide voltage grows at fast_hot where the bias diode drops less |
+| PMOS source 9 x 9 um | 1.075 V at slow_cold, but `startup` at fast_hot found no PG edge: VOUT settled at 0.9778 V, 0.6 mV above the trip |
+| PMOS source 8 x 8 um with kick and low loads 4 um long | 1.078 V at slow_cold, and `startup` at fast_hot stalled at 0.9782 V |
+| PMOS source 10.6 x 10.6 um into an lv diode | 1.026 V at slow_cold, but the detector drew 135 nA at fast_hot and `startup` stopped at 0.749 V |
+| Load mirror left at 4 um | 1.087 V at slow_cold, `startup` at fast_hot 0.979 V |
+| 10 to 60 fF MIM capacitor from VOUT to cdiode, on the NMOS-sink variant | 1.084 V at 10 fF and 1.091 V at 30 fF at slow_cold. At 60 fF PG rose at 0.57 V during the 2 ms rise to 0.88 V |
+| The ramp capacitor moved onto the gate-leakage diode, load mirror at 4 um | 1.087 V at slow_cold, against 1.082 V without the move |
+
+The bias that slow_cold needs is about 0.3 nA at rest, so that the held mirrors reach tens of nanoamps by VOUT = 1.0 V. With a source that spreads 22 times, that bias is 7 nA at fast_hot, and the bias diode, the tail and the second-stage pull-up together draw four times that, about 28 nA. The `startup` bench at fast_hot settles VOUT within a millivolt of the trip on its 10 Mohm source, so every 0.1 nA more at fast_hot costs a millivolt, and the detector then holds VOUT at its threshold.
+
 ## Status
 
-Not fixed. The cell is unchanged. The bench and its three rows sit in `doc/records/fast_ramp.toml`, outside CI, until the detector meets them, and `system_normal` and the `system_test` rows stay on the pending list. A fix needs a second stage whose positive feedback starts before it draws more current from VOUT (for example hysteresis taken from trip rather than PGB), or a comparator bias that does not grow 700 times from slow_cold to fast_hot, so that a few nanoamps of static bias are affordable at every corner.
+Open at slow_cold, 1.082 V against 1.08 V. The bench and its three rows are in `signoff/vetrel.toml`, and `powergood_fast_rise` is on the pending list. A fix needs either a bias source that spreads less than about 10 times over the corners, or less draw at fast_hot near the trip (the divider alone takes 7.2 nA there), so that the bias can grow at slow_cold.

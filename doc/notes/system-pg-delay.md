@@ -8,6 +8,36 @@ The `system` bench at tt charged a 4.04 pF scaled storage capacitor from 0.88 V 
 
 The power-good comparator runs on about a nanoamp, so it needs about 0.3 ms to switch at the ramp rates of the `startup` bench and about 1 ms near its threshold. An RF run of 2,000 cycles lasts 2.17 us. A capacitor small enough for VOUT to cross the threshold in that time ramps thousands of times faster than the real 1 nF does.
 
-## Status
+## Status before the rework
 
-Not fixed. A faster comparator would cost the current that the chain must supply at -18 dBm. The row stays open until the model carries the charge to power-good on the real 1 nF, or until a two-rate bench hands the chain's settled current at each VOUT to a slow run of the detector on its own capacitor. Note that with 1 nF at -18 dBm and tt the chain lifts VOUT at about 0.6 V/ms, so PG can rise late by a few tenths of a volt on the board as well.
+Not fixed then. The detector was reworked for the fast ramp (`pgood-fast-ramp.md`, third attempt), and the runs below are with the reworked cell.
+
+## PG load on the scaled capacitor
+
+With the reworked detector, `signoff sim signoff/vetrel.toml system --corner tt` read pg_rise_v = 0.832 V. A rerun of its charge deck with the internal nodes saved showed VOUT rising at about 0.1 V/us to 1.058 V, trip rising there, and VOUT then falling to 0.90 V within 0.1 us and to 0.74 V by the end of the run. The deck loads PG with the board's 2 pF, and charging it from VOUT takes 2 pC out of a 2.18 pF storage capacitor, where the board's 1 nF loses 2 mV. The bench read VOUT at PG's midpoint, after most of that drop.
+
+`vetrel/benches/system.py` now scales the PG load by the same ratio as the storage capacitor (4.4 fF at tt), and fails if the circuit has no such line to scale.
+
+## Held bias on the scaled capacitor
+
+While VOUT ramps, the detector's held bias draws about 4 pF times the ramp rate (1 pF of hold times the bias diode, the tail and the second-stage pull-up). On the board's 1 nF this is 0.4% of the load, but it is twice the scaled capacitor at tt and eight times the 0.5 pF at slow_cold, where the bench gives the chain's 82 nA no more than 0.5 pF.
+
+## Runs
+
+| Corner | Storage (pF) | pg_rise_v (V) | Run |
+|---|---|---|---|
+| tt | 2.18 | 1.0757 | `signoff sim signoff/vetrel.toml system --corner tt` |
+| slow_cold | 0.50 | no PG edge | `signoff sim signoff/vetrel.toml system --corner slow_cold` |
+| fast_hot | 6.54 | 1.0535 | `signoff sim signoff/vetrel.toml system --corner fast_hot` |
+
+At tt PG rose after 1,684 of the 2,000 cycles, and VOUT was at 1.035 V when the run stopped. At slow_cold the block deck `fast_ramp` already reads 1.082 V at 0.1 V/us, so the row stays open there.
+
+The test-mode run `system_test` (25 MHz TCK, 2 pF on VOUT) reads the following.
+
+| Corner | Count error (cycles) | R_out error (%) | Run |
+|---|---|---|---|
+| tt | 0 | 1.11 | `signoff sim signoff/vetrel.toml system_test --corner tt` |
+| slow_cold | no PG edge | no figure | `signoff sim signoff/vetrel.toml system_test --corner slow_cold` |
+| fast_hot | no figure | no figure | `signoff sim signoff/vetrel.toml system_test --corner fast_hot` |
+
+At slow_cold PG did not rise within the 9.5 us run. At fast_hot ngspice stopped with 'timestep too small' at `xdut.xchain.n13` at 4.124 us, as the count command turns the drive on, and a rerun of the same deck with `method=trap` stopped in the same way at `xdut.xchain.n15` at 4.161 us. Before the rework this run reached its end at every corner (PG then never rose), so the detector's new bias path is the first suspect, but the cause has not been found. Both rows stay open.
