@@ -17,7 +17,7 @@ Vetrel is a 920 MHz RF energy-harvesting front end for a battery-free sensor nod
 
 The figures below come from the clean-clone CI run `bash .ci/run` of commit fb205f8 on 2026-12-23 (`signoff run` on `signoff/chain.toml` and `signoff/vetrel.toml`, both SIGNOFF OPEN, exit 0). The run took 33.6 minutes on 8 cores and 180 CPU minutes (user time of `.ci/run`), and ran 59 RF transients: 47 settled runs of 250 or 500 cycles with VOUT held, 3 sizing runs of 250 cycles, 6 `overvoltage` runs of 2,000 cycles and 3 `system` runs of up to 2,000 cycles. One RF cycle costs about 0.09 CPU s for tank, chain and test drive and 0.38 CPU s for the whole circuit (one core, tt, `doc/notes/rf-run-cost.md`).
 
-The chain is drawn, and every row whose bench uses `chain` (sensitivity, overvoltage, system, test drive) ran on its extracted netlist. signoff labels those figures "schematic" because the other blocks of the same run are schematics. The clamp and the other blocks are not drawn yet. The Verilog-A model, the controller's bench and its flow are not built.
+The chain and the clamp are drawn, and every bench that uses either of them simulates its extracted netlist. signoff labels a figure "schematic" when any block of its run is a schematic, so the Netlist column says which drawn blocks a row ran on. The other blocks are not drawn. The Verilog-A model, the controller's bench and its flow are not built.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The chain is drawn, and every row whose bench uses `chain` (sensitivity, overvol
 
 A blank cell means that the row is judged at tt only. The detector's rows, the 0.1 V/us row and the whole-circuit rows come from `signoff sim signoff/vetrel.toml BENCH --corner CORNER` runs of the reworked detector (`doc/notes/pgood-fast-ramp.md`, `doc/notes/system-pg-delay.md`), and so do the clamp rows, which share its reference. The RF rows above them were not rerun. They subtract the detector's draw, which at tt grew from 1.99 to 3.04 nA with the clamp.
 
-`system` charges a storage capacitor scaled to 0.5 to 6.5 pF, so that VOUT ramps at about 0.1 V/us, hundreds of times faster than on the board's 1 nF, and loads PG with the board's 2 pF scaled by the same ratio. The detector's rise at that rate is the 0.1 V/us row, and the board's own ramp is covered by the board-rate rows. In test mode (`system_test`) the tester clock runs at 25 MHz and VOUT charges 2 pF from 0.8 V, so that PG rises about 26 clocks after the count command at tt. The count is the charge time of the capacitance on VOUT, so on the board it grows with the ratio of that capacitance: the 1 nF storage capacitor there, against the 2 pF of the run plus about 4 pF that the detector's held bias draws while VOUT ramps. The output resistance is read from two settled load points, so it does not depend on the capacitor. The chain is drawn with zero DRC errors. signoff's LVS can't read the kit's isolbox, so the match of the project's extraction against the schematic stands in for it and catches the planted missing well tie (`doc/notes/chain-layout.md`). `signoff/pending` lists every open row with its reason, and `doc/notes/` explains each design failure met so far.
+`system` charges a storage capacitor scaled to 0.5 to 6.5 pF, so that VOUT ramps at about 0.1 V/us, hundreds of times faster than on the board's 1 nF, and loads PG with the board's 2 pF scaled by the same ratio. The detector's rise at that rate is the 0.1 V/us row, and the board's own ramp is covered by the board-rate rows. In test mode (`system_test`) the tester clock runs at 25 MHz and VOUT charges 2 pF from 0.8 V, so that PG rises about 26 clocks after the count command at tt. The count is the charge time of the capacitance on VOUT, so on the board it grows with the ratio of that capacitance: the 1 nF storage capacitor there, against the 2 pF of the run plus about 4 pF that the detector's held bias draws while VOUT ramps. The output resistance is read from two settled load points, so it does not depend on the capacitor. Both drawn blocks have zero DRC errors. The clamp matches its schematic in signoff's LVS (`doc/notes/clamp-layout.md`). signoff's LVS can't read the kit's isolbox of the chain, so the match of the project's extraction against the schematic stands in for it and catches the planted missing well tie (`doc/notes/chain-layout.md`). `signoff/pending` lists every open row with its reason, and `doc/notes/` explains each design failure met so far.
 
 ## Blocks
 
@@ -67,7 +67,7 @@ A blank cell means that the row is judged at tt only. The detector's rows, the 0
 | `tank_trim` | RFIN pad and ESD diodes, four binary cap_cmim branches (11 fF LSB) switched to VSS by sg13_lv NMOS whose gates are the TRIM pins | none |
 | `chain_stage`, `chain` | One diode-connected sg13_lv NMOS (W 8u, L 0.35u) in its own isolated p-well tied to its anode, deep n-well at VOUT, and a 0.25 pF cap_cmim. Sixteen stages, odd nodes coupled to RFIN, drawn in two rows inside a grounded guard ring (`doc/chain_layout.png`) | none |
 | `pgood` | Self-biased reference (VREF about 0.36 V), matched PMOS divider with taps PTAP and CTAP, hysteretic comparator biased from gate leakage, whose bias mirrors are held while VOUT ramps, output inverters | VOUT |
-| `clamp` | Amplifier comparing CTAP with VREF, held off by a reference-valid latch that only a VOUT power-up clears, driving an sg13_hv shunt through a stack of four diodes, so the shunt current grows with about the fourth power of the driver current. A VREF-free diode stack turns the shunt on between 1.29 and 1.41 V | VOUT |
+| `clamp` | Amplifier comparing CTAP with VREF, held off by a reference-valid latch that only a VOUT power-up clears, driving an sg13_hv shunt through a stack of four diodes, so the shunt current grows with about the fourth power of the driver current. A VREF-free diode stack turns the shunt on between 1.30 and 1.33 V. Drawn as two facing device rows with the input pair and mirror common-centroid (`doc/clamp_layout.png`) | VOUT |
 | `testdrive` | Tester clock gated by DRV, level-shifted, NMOS output stage on VDD33, 0.48 pF into RFIN | VDD33 |
 | `testmux` | Four sg13_hv transmission gates (VOUT, VREF, PTAP, GATE) with level shifters and a well switch on max(VOUT, VDD33) | VDD33 |
 | `testbuf` | Two-stage Miller follower on sg13_hv, PMOS input pair, drives ATEST into 20 pF | VDD33 |
@@ -132,9 +132,9 @@ make setup
 make check
 ```
 
-`make check` builds the controller for d_cosim, draws and extracts the chain, runs the Python tests, and runs `signoff run` whole on `signoff/chain.toml` and `signoff/vetrel.toml`. CI runs the same through `bash .ci/run`.
+`make check` builds the controller for d_cosim, draws and extracts the chain and the clamp, runs the Python tests, and runs `signoff run` whole on `signoff/chain.toml`, `signoff/clamp.toml` and `signoff/vetrel.toml`. CI runs the same through `bash .ci/run`.
 
-`make layout` draws the rectifier chain into `build/layout/chain.gds` and extracts it into `build/pex/chain.spice`, which every bench that uses `chain` simulates. `make layout-png` redraws `doc/chain_layout.png`. The chain has its own configuration, `signoff/chain.toml`, for DRC, the extraction and its input capacitance (`doc/notes/chain-layout.md`).
+`make layout` draws the rectifier chain and the clamp into `build/layout/` and extracts them into `build/pex/`, which every bench that uses `chain` or `clamp` simulates. The chain's extraction is the project's own (`layout/extract.py`), because Magic has no isolbox, and the clamp's is signoff's. `make layout-png` redraws `doc/chain_layout.png` and `doc/clamp_layout.png`. Each drawn block has its own configuration for DRC, LVS, the extraction and one row on the block alone: `signoff/chain.toml` (input capacitance, `doc/notes/chain-layout.md`) and `signoff/clamp.toml` (shunt current at a held VOUT, `doc/notes/clamp-layout.md`).
 
 While designing, run one bench at one corner, for example `signoff sim signoff/vetrel.toml powergood --corner tt`. Three recorded runs are too long for CI and write their results to `doc/records/`:
 
@@ -149,7 +149,7 @@ While designing, run one bench at one corner, for example `signoff sim signoff/v
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, and the top level `vetrel.sp` |
-| `layout/` | The chain's klayout.db drawing script, its extraction and its picture |
+| `layout/` | The klayout.db drawing scripts of the chain and the clamp, the chain's extraction and the pictures |
 | `benches/` | Plain ngspice decks for single blocks |
 | `vetrel/` | Python: settled RF runs, trim choice, sensitivity search, whole-circuit benches |
 | `rtl/` | The test controller in SystemVerilog |

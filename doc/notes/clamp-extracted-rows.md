@@ -17,7 +17,7 @@ The cold-start current at fast_hot peaks at VOUT of about 0.26 V, 2.5 ms into th
 | Device | Before | After | Reason |
 |---|---|---|---|
 | stack1 to stack4 | W 1u | W 1.5u | The shunt gate rises faster for a given driver current, which brings the slow_cold peak from 1.3247 V to 1.3149 V |
-| driver | W 2u | W 3u | The wider stack lowered the held shunt current of `clamp_hold` at slow_cold to 52.1 uA (at least 60), and the wider driver brings it back to 80.9 uA |
+| driver | W 2u | W 3u | The wider stack lowered the held shunt current of `clamp_hold` at slow_cold to 52.1 uA (at least 60), and the wider driver brings it back to 80.9 uA (both read at 20 ms by the first `clamp_hold` deck, while drive was still slewing) |
 | free_pull | W 4u | W 2u | Less gate capacitance on vfree, so the trip at slow_cold no longer lags |
 | free_inject | L 1u | L 1.5u | Less leakage at a small gate drive during a slow VOUT ramp |
 
@@ -25,7 +25,7 @@ Each size was first tried on a copy of the extracted deck of one corner with the
 
 ## Results
 
-The figures come from `signoff sim signoff/vetrel.toml clamp_loop clamp_cold clamp_free clamp_step clamp_step34 clamp_burst clamp_burst_free --corner tt,slow_cold,fast_hot -j 2` and `signoff sim signoff/vetrel.toml idle --corner tt`, on the extraction that `make layout` wrote. `signoff run signoff/clamp.toml` passes (DRC clean, LVS match, `clamp_hold` 80.9 uA at slow_cold).
+The figures come from `signoff sim signoff/vetrel.toml clamp_loop clamp_cold clamp_free clamp_step clamp_step34 clamp_burst clamp_burst_free --corner tt,slow_cold,fast_hot -j 2` and `signoff sim signoff/vetrel.toml idle --corner tt`, on the extraction that `make layout` wrote from the floorplan of that time. `signoff run signoff/clamp.toml` passed on it (DRC clean, LVS match, `clamp_hold` 80.9 uA at slow_cold). The floorplan that followed moves the driver beside free_inject to shorten GATE, and on it the first `clamp_hold` deck read 47.3 uA at slow_cold. That deck read the current at 20 ms while the amplifier was still slewing, and the settled current is 841.1 uA (`doc/notes/clamp-layout.md`).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|

@@ -52,14 +52,14 @@ Signoff's own extraction serves the clamp, so `layout/extract.py` is not used fo
 
 ## Block row
 
-`benches/clamp_hold.sp` ramps VOUT to 1.30 V behind 1 ohm with VREF held at 0.36 V and CTAP at 0.39 V (0.3 VOUT), waits 20 ms for the reference-valid latch, and reads the shunt current. The row asks for at least 60 uA, the step that `clamp_step` must catch below 1.32 V.
+`benches/clamp_hold.sp` ramps VOUT to 1.30 V behind 1 ohm with VREF held at 0.36 V and CTAP at 0.39 V (0.3 VOUT), waits 60 ms, and reads the shunt current. The deck fails if the reference-valid latch has not set or if the current still moves by more than 1% between 50 and 60 ms. The row asks for at least 60 uA, the step that `clamp_step` must catch below 1.32 V.
 
-| `signoff sim signoff/clamp.toml clamp_hold --corner C` | tt | slow_cold | fast_hot |
+| `signoff sim signoff/clamp.toml clamp_hold --corner C -j 2` | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Schematic (`--schematic`), uA | 1010.0 | 114.2 | 1116.9 |
-| Extracted, uA (`signoff run signoff/clamp.toml`) | 1010.3 | 47.3 | 1120.9 |
+| Schematic (`--schematic`), uA | | 840.9 | |
+| Extracted, uA | 1010.3 | 841.1 | 1120.9 |
 
-At slow_cold the amplifier's tail carries only nanoamps, so the held current rests on leakage at the drive node and moves with every femtofarad and with the model's layout flag (see below). With the earlier sizes (stack diodes of 1 um, driver of 2 um) the floorplans tried read 516, 107 and 66 uA there against 134.8 uA on the schematic. The row's 60 uA is the current that the clamp must carry, so the extracted clamp misses it at slow_cold, and `signoff run signoff/clamp.toml` ends SIGNOFF OPEN with the row in `signoff/pending`. In `clamp_step` the fast path still catches 60 uA at slow_cold, but the held run shows that the amplifier alone cannot keep that current at 1.30 V.
+The first deck read the current at 20 ms and gave 47.3 uA at slow_cold on the extraction (114.2 uA on the schematic), which varied from 47 to 516 uA between floorplans. At slow_cold the latch sets about 8 ms after VREF is up, and the amplifier's tail of about 40 pA then slews the drive node's 0.5 pF so slowly that drive was still at 1.00 V at 20 ms. It reached 0.60 V at 40 ms, where the shunt already carried 839 uA (the same deck run to 80 ms through a copy of `signoff/clamp.toml`). The figure at 20 ms was the slew, not the held current, so the deck now waits until the current has settled.
 
 ## Clamp benches on the extraction
 
