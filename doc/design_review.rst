@@ -122,7 +122,7 @@ One reader went through the built cells, benches and pending list, with block ru
      - ``board_ramp`` rows ``powergood_board_rise`` and ``powergood_board_rise_mismatch`` at every corner. ``system_normal`` and the ``system_test`` rows stay open (``signoff/pending``).
    * - 17. At -6 dBm the pad's ESD diode to VSS forward-biases on every cycle and injects substrate current that ngspice can't show.
      - Risk to nanoamp nodes in silicon
-     - The drawn chain sits inside a grounded guard ring. The clamp is not drawn yet.
+     - The drawn chain sits inside a grounded guard ring, and the drawn clamp inside another, with a ring of its own around the shunt.
      - ``overvoltage`` prints ``esd_peak_ma`` beside the RFIN peaks at every corner.
    * - 18. At slow_cold, VOUT ramped to 0.90 V and held gave PG high after 1.7 ms, because PGB lagged VOUT and the hysteresis switch shorted part of the top unit.
      - Early power-good
@@ -148,3 +148,15 @@ One reader went through the built cells, benches and pending list, with block ru
      - Blocks CI on a smaller machine
      - Held runs simulate only the blocks with an RF node and subtract the DC draw of the rest (``doc/notes/rf-run-cost.md``).
      - The README states the CPU minutes of the CI run.
+   * - The first extraction of the drawn clamp tripped the VREF-free path at 1.028 V and drew 64.5 nA in cold start at tt, because a few femtofarads of wire moved nodes that femtoamps hold.
+     - Misses ``clamp_vref_free`` and ``clamp_cold_start`` on silicon
+     - Devices placed by function, channel tracks ordered by how each node moves on a VOUT ramp, a grounded shield beside ``sense``, and four device sizes chosen on the extraction (``doc/notes/clamp-layout.md``, ``doc/notes/clamp-extracted-rows.md``).
+     - Every clamp bench simulates the extraction; ``signoff/clamp.toml`` checks DRC, LVS and the held shunt current.
+   * - The whole-circuit run loaded PG with the board's 2 pF while its storage capacitor was scaled to a few picofarads, so charging PG pulled VOUT from 1.058 to 0.90 V.
+     - False power-good figure in ``system``
+     - ``system`` scales the PG load by the same ratio as the storage capacitor and fails if the line is missing (``doc/notes/system-pg-delay.md``).
+     - ``system_normal``, with tests in ``tests/test_benches.py``.
+   * - After a heavy hold with VREF at 0, the VREF-free path kept the shunt on while VOUT fell to 0.64 to 0.81 V.
+     - Brown-out when the reader pauses before the reference starts
+     - Open (``doc/notes/clamp-unreferenced-sag.md``).
+     - ``clamp_sag`` row ``clamp_unreferenced_sag`` at every corner.
