@@ -49,7 +49,7 @@ xstack2 stack2 stack2 stack1 stack1 sg13_lv_nmos w=1.5u l=0.5u ad=0.51p as=0.51p
 xstack1 stack1 stack1 VSS VSS sg13_lv_nmos w=1.5u l=0.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * shunt, hv for its leakage at VGS = 0
-xshunt VOUT GATE VSS VSS sg13_hv_nmos w=15u l=0.45u ng=3 ad=3.4p as=3.4p pd=24u ps=24u
+xshunt VOUT GATE VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.4p as=5.1p pd=24.5u ps=36.8u
 
 * VREF-free path
 * The stack holds vfree about 1.0 V below VOUT at every corner. The hv pull overcomes its

@@ -40,7 +40,7 @@ DEVICES = {
     "stack2": ("nmos", 1.5, 0.5, 1, "stack1 stack2", "stack2"),
     "stack1": ("nmos", 1.5, 0.5, 1, "VSS stack1", "stack1"),
     # shunt
-    "shunt": ("nmosHV", 15.0, 0.45, 3, "VSS VOUT VSS VOUT", "GATE"),
+    "shunt": ("nmosHV", 20.0, 0.45, 4, "VSS VOUT VSS VOUT VSS", "GATE"),
     # VREF-free path
     "free1": ("pmosHV", 6.0, 1.0, 2, "VOUT free1 VOUT", "free1"),
     "free2": ("pmosHV", 6.0, 1.0, 2, "free1 free2 free1", "free2"),

@@ -43,3 +43,17 @@ The figures come from `signoff sim signoff/vetrel.toml clamp_loop clamp_cold cla
 Both settling rows read a slope between -0.0006 and 0 mV/us. `clamp_step34_catch` stays open. Note that `clamp_step_catch` at fast_hot moved from 1.86 us to 1.97 us with the wider stack, so it has little margin left.
 
 The VREF-free trip now spans only 1.304 to 1.332 V over the three corners, against 1.286 to 1.454 V before.
+
+## Shunt width
+
+With the reworked power-good detector beside it, the clean-clone CI run of commit eb4c9bd read `clamp_step_catch` at 2.01 us at fast_hot against at most 2 us, on the extraction with the 15 um shunt. At fast_hot the stack gives the least gain, so the catch is paced by how far into strong inversion the shunt must go. A 20 um shunt in four fingers of 5 um stays nearer subthreshold at 60 uA and catches sooner, as the 45 um shunt of `clamp-step-34ua.md` did.
+
+| Row, 15 um (CI of eb4c9bd) / 20 um | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `clamp_step_catch` (us), at most 2 | 1.64 / 1.45 | 1.70 / | 2.01 / 1.88 |
+| `clamp_step_peak` (V), at most 1.32 | | 1.3121 / 1.3149 | |
+| `clamp_stability`, worst (deg), at least 45 | | | 53.8 / 54.0 |
+| `clamp_cold_start` (nA), at most 10 | | | 8.92 / 8.94 |
+| `clamp_step34_catch` (us), at most 1.5 | 2.44 / 2.19 | | 2.84 / 2.69 |
+
+The 20 um figures come from `signoff sim signoff/vetrel.toml clamp_loop clamp_cold clamp_step clamp_step34 clamp_free clamp_burst clamp_burst_free --corner tt,slow_cold,fast_hot -j 2` on the redrawn extraction. Every other clamp row stays met, and `signoff run signoff/clamp.toml` stays DRC-clean and LVS-matched. Blank cells were not compared.

@@ -14,7 +14,7 @@ The picture is written by `make layout-png`.
 | | fall_cap, fall_diode, fall_pull, free_leak, free_pull | bottom |
 | Driver | driver | top |
 | Load of free_gate | free_load | top |
-| Shunt | shunt, 3 fingers of 5 um, in a grounded p+ ring of its own | bottom |
+| Shunt | shunt, 4 fingers of 5 um, in a grounded p+ ring of its own | bottom |
 | Gate stack | stack4 to stack1, each in an isolated p-well (isolbox) tied to its source, the isolbox ring on VOUT | bottom |
 | Amplifier | hold, load (ABBA) | top |
 | | pair (ABBA), tail, hold_cap | bottom |
