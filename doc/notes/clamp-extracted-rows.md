@@ -50,7 +50,7 @@ With the reworked power-good detector beside it, the clean-clone CI run of commi
 
 | Row, 15 um (CI of eb4c9bd) / 20 um | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| `clamp_step_catch` (us), at most 2 | 1.64 / 1.45 | 1.70 / | 2.01 / 1.88 |
+| `clamp_step_catch` (us), at most 2 | 1.64 / 1.45 | 1.70 / 1.74 | 2.01 / 1.88 |
 | `clamp_step_peak` (V), at most 1.32 | | 1.3121 / 1.3149 | |
 | `clamp_stability`, worst (deg), at least 45 | | | 53.8 / 54.0 |
 | `clamp_cold_start` (nA), at most 10 | | | 8.92 / 8.94 |
