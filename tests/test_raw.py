@@ -46,3 +46,13 @@ def test_last_current_known_answer():
 def test_missing_current_fails():
     with pytest.raises(ValueError, match="no branch current of vdraw"):
         raw.last_current(RAW, "vdraw")
+
+
+def test_current_at_known_answer():
+    assert raw.current_at(RAW, "vhold", 0.5e-3) == pytest.approx(1e-9)
+    assert raw.current_at(RAW, "vhold", 1e-3) == pytest.approx(-2e-9)
+
+
+def test_current_before_start_fails():
+    with pytest.raises(ValueError, match="starts after"):
+        raw.current_at(RAW, "vhold", -1.0)

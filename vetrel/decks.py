@@ -113,25 +113,40 @@ def trim_sweep(signoff, folder, with_test=True, vout=1.0):
 
 QUIESCENT_RAMP = 2e-3
 QUIESCENT_END = 10e-3
+QUIESCENT_TRIES = 3
+QUIESCENT_WINDOW = 1e-3
+QUIESCENT_DRIFT = 0.1e-9
 
 
-def quiescent(signoff, folder, name, code, vout, with_test=True, body=None):
+def quiescent(signoff, folder, name, code, vout, with_test=True, body=None, settled=True):
     """Every node voltage after VOUT has ramped up slowly with no RF and the detector has started.
 
     The RF decks preset every node from it. An operating point of the whole circuit alone fails at slow_cold, and a
-    start-up inside an RF run would take milliseconds of RF cycles. body replaces the circuit of circuit().
+    start-up inside an RF run would take milliseconds of RF cycles. body replaces the circuit of circuit(). With
+    settled, the run is lengthened until the supply current stops moving.
     """
     if body is None:
         body, _ = circuit(signoff, straps(code), with_test)
-    lines = head(f"quiescent state at VOUT = {vout} V", signoff)
-    lines += [".option method=gear reltol=1e-5 abstol=1e-15 trtol=1"] + body + rf.antenna_lines(None)
-    lines += [f"vhold vout 0 pwl(0 0 {QUIESCENT_RAMP:g} {vout})", f".tran 1u {QUIESCENT_END:g} 0 20u",
-              ".control", "run", "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", folder, name)
-    state = raw.last_point(quiescent_raw(folder, name))
-    if abs(state.get("vout", -1.0) - vout) > 1e-3:
-        raise ngspice.SimulationError(f"{name}: VOUT ended at {state.get('vout')} V, not {vout} V")
-    return state
+
+    # run longer while the supply current still moves, for example while the clamp's latch sets at slow_cold
+    for attempt in range(QUIESCENT_TRIES):
+        end = QUIESCENT_END * 2 ** attempt
+        lines = head(f"quiescent state at VOUT = {vout} V", signoff)
+        lines += [".option method=gear reltol=1e-5 abstol=1e-15 trtol=1"] + body + rf.antenna_lines(None)
+        lines += [f"vhold vout 0 pwl(0 0 {QUIESCENT_RAMP:g} {vout})", f".tran 1u {end:g} 0 20u",
+                  ".control", "run", "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
+        ngspice.run("\n".join(lines) + "\n", folder, name)
+        text = quiescent_raw(folder, name)
+        state = raw.last_point(text)
+        if abs(state.get("vout", -1.0) - vout) > 1e-3:
+            raise ngspice.SimulationError(f"{name}: VOUT ended at {state.get('vout')} V, not {vout} V")
+        supply = raw.current_at(text, "vhold", end)
+        drift = abs(supply - raw.current_at(text, "vhold", end - QUIESCENT_WINDOW))
+        print(f"{name}: {end * 1e3:g} ms, supply {-supply * 1e9:.3f} nA, moved {drift * 1e9:.3f} nA in the last "
+              f"{QUIESCENT_WINDOW * 1e3:g} ms", flush=True)
+        if not settled or drift <= max(QUIESCENT_DRIFT, 0.01 * abs(supply)):
+            return state
+    raise ngspice.SimulationError(f"{name}: the supply current still moved by {drift * 1e9:.3f} nA at {end * 1e3:g} ms")
 
 
 def quiescent_raw(folder, name):

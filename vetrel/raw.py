@@ -1,8 +1,8 @@
 """Reading ngspice's ASCII raw files."""
 
 
-def last_values(text):
-    """Name, kind and value of every variable at the last time point of an ASCII raw file."""
+def table(text):
+    """Variables (index, name, kind) and value lines of an ASCII raw file, checked for whole points."""
     lines = text.splitlines()
     try:
         count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
@@ -14,7 +14,13 @@ def last_values(text):
     body = [line for line in lines[values_at:] if line.strip()]
     if len(body) < count or len(body) % count:
         raise ValueError(f"raw file holds {len(body)} value lines for {count} variables")
-    last = body[-count:]
+    return variables, body
+
+
+def last_values(text):
+    """Name, kind and value of every variable at the last time point of an ASCII raw file."""
+    variables, body = table(text)
+    last = body[-len(variables):]
     numbers = [float(last[0].split()[-1])] + [float(line.split()[-1]) for line in last[1:]]
     return [(name, kind, value) for (_, name, kind), value in zip(variables, numbers)]
 
@@ -36,3 +42,21 @@ def last_current(text, source):
         if kind == "current" and name.lower() in (f"{source}#branch", f"i({source})"):
             return value
     raise ValueError(f"no branch current of {source} in the raw file")
+
+
+def current_at(text, source, time):
+    """Branch current of one voltage source at the last time point at or before time; a missing source fails."""
+    variables, body = table(text)
+    count = len(variables)
+    wanted = [index for index, (_, name, _) in enumerate(variables)
+              if name.lower() in (f"{source}#branch", f"i({source})")]
+    if not wanted:
+        raise ValueError(f"no branch current of {source} in the raw file")
+    found = None
+    for point in range(0, len(body), count):
+        if float(body[point].split()[-1]) > time:
+            break
+        found = float(body[point + wanted[0]].split()[-1])
+    if found is None:
+        raise ValueError(f"the raw file starts after {time} s")
+    return found

@@ -128,7 +128,9 @@ def main():
                        charging=True)
 
     def unreferenced_case():
-        state = decks.quiescent(signoff, folder, "held_up", code, UNREFERENCED_VOLTS, body=circuit(code)[0])
+        # leave the supply unsettled: the clamp winds up against the held 1.40 V, and its nodes are preset below
+        state = decks.quiescent(signoff, folder, "held_up", code, UNREFERENCED_VOLTS, body=circuit(code)[0],
+                                settled=False)
         # Clear the reference and the clamp's reference-valid latch, as before the reference has started.
         unstarted = [("vref", 0.0), ("xclamp.sense", 0.0), ("xclamp.ok", 0.0), ("xclamp.okb", UNREFERENCED_VOLTS)]
         return arrival(signoff, folder, "unreferenced", code, pairs, state, unstarted)
