@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import ngspice, search, settle
 from . import sensitivity
 
-GRID_DBM = (-27.0, -26.0, -25.0, -24.0, -23.0, -22.0)
+GRID_DBM = (-25.0, -24.0, -23.0, -22.0)
 TARGET = 1e-9
 
 

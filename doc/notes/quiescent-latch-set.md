@@ -12,4 +12,4 @@ The quiescent run ramps VOUT to 1.0 V in 2 ms and ended at 10 ms. At slow_cold t
 
 The quiescent run now checks that the current of its VOUT source moved by no more than 0.1 nA, or 1% of itself, over its last millisecond. Otherwise it runs again with twice the length, up to 40 ms, and fails after that. At slow_cold the 20 ms run settles (0.468 nA, moved 0.001 nA), and `signoff sim signoff/vetrel.toml sensitivity --corner slow_cold` reads 76.44 nA net with 0.439 nA drawn by the blocks on VOUT. The unreferenced case of `overvoltage` keeps its 10 ms state, because its clamp winds up against the held 1.40 V and the reference and latch nodes are preset afterwards.
 
-The crowbar itself is a start-up event that the board sees once, while `sense` passes the set threshold, and VOUT's rise only slows during it.
+The crowbar itself is a start-up event that lasts while `sense` passes the set threshold. No bench measures what it does to a board start-up at slow_cold.
