@@ -3,12 +3,13 @@
 
 * reference detector
 * A copy of the reference current is compared with the off-state leakage of a matched hv
-* device with 900 times its W/L, so sense rises once VREF passes about 0.17 V (ss 0 C) to 0.25 V
-* (ff 70 C) at any VOUT. At ss 0 C that takes about 8 ms after VREF settles.
+* device with 3500 times its W/L, so sense rises once VREF passes about 0.23 V (ss 0 C) to 0.31 V
+* (ff 70 C), above the 0.2 V of a reference that has not started. At ss 0 C the set takes about
+* 17 ms after VREF settles.
 xdet_in det_mirror VREF VSS VSS sg13_hv_nmos w=0.3u l=6u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xdet_diode det_mirror det_mirror VOUT VOUT sg13_hv_pmos w=0.6u l=2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
 xdet_mirror sense det_mirror VOUT VOUT sg13_hv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xdet_sink sense VSS VSS VSS sg13_hv_nmos w=22u l=0.5u ad=7.5p as=7.5p pd=44.7u ps=44.7u
+xdet_sink sense VSS VSS VSS sg13_hv_nmos w=88u l=0.5u ad=30p as=30p pd=178.8u ps=178.8u
 
 * reference-valid latch
 * Only a VOUT power-up clears it. The leaky lv pull-down and weak hv pull-up on ok make it
@@ -37,7 +38,7 @@ xhold drive ok VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=
 xhold_cap VSS drive VSS VSS sg13_hv_nmos w=12u l=12u ad=4.08p as=4.08p pd=24.7u ps=24.7u
 
 * gate driver
-xdriver GATE drive VOUT VOUT sg13_lv_pmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdriver GATE drive VOUT VOUT sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * gate stack
 * Four diodes in their own p-wells put the shunt gate at four times the driver's diode
@@ -54,14 +55,15 @@ xshunt VOUT GATE VSS VSS sg13_hv_nmos w=15u l=0.45u ng=3 ad=3.4p as=3.4p pd=24u 
 * VREF-free path
 * The stack holds vfree about 1.0 V below VOUT at every corner. The hv pull overcomes its
 * current-source load near 1.3 V and the inject PMOS turns the shunt on. The load is the
-* defined pull-back of free_gate.
-xfree1 free1 free1 VOUT VOUT sg13_hv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.7u ps=12.7u
-xfree2 free2 free2 free1 free1 sg13_hv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.7u ps=12.7u
-xfree3 vfree vfree free2 free2 sg13_hv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.7u ps=12.7u
+* defined pull-back of free_gate. It is short and the inject PMOS narrow, so free_gate
+* recovers within microseconds after a falling VOUT has pulled it below VSS.
+xfree1 free1 free1 VOUT VOUT sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xfree2 free2 free2 free1 free1 sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xfree3 vfree vfree free2 free2 sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xfree_leak vfree VSS VSS VSS sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xfree_pull free_gate vfree VSS VSS sg13_hv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfree_load free_gate VSS VOUT VOUT sg13_hv_pmos w=0.15u l=40u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xfree_inject GATE free_gate VOUT VOUT sg13_lv_pmos w=4u l=1.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xfree_load free_gate VSS VOUT VOUT sg13_hv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xfree_inject GATE free_gate VOUT VOUT sg13_lv_pmos w=1u l=1.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * VREF-free release on a falling VOUT
 * The leaker alone needs milliseconds to bring vfree down at 0 C, so a falling VOUT pulls fall

@@ -18,7 +18,7 @@ DEVICES = {
     "det_in": ("nmosHV", 0.3, 6.0, 1, "VSS det_mirror", "VREF"),
     "det_diode": ("pmosHV", 0.6, 2.0, 1, "VOUT det_mirror", "det_mirror"),
     "det_mirror": ("pmosHV", 0.3, 2.0, 1, "VOUT sense", "det_mirror"),
-    "det_sink": ("nmosHV", 22.0, 0.5, 4, "VSS sense VSS sense VSS", "VSS"),
+    "det_sink": ("nmosHV", 88.0, 0.5, 16, "VSS sense VSS sense VSS sense VSS sense VSS sense VSS sense VSS sense VSS sense VSS", "VSS"),
     # reference-valid latch
     "set": ("nmos", 0.3, 0.5, 1, "VSS okb", "sense"),
     "keepb_p": ("pmos", 0.15, 40.0, 1, "okb VOUT", "ok"),
@@ -33,7 +33,7 @@ DEVICES = {
     "load": ("pmos", 4.0, 2.0, 4, "adiode VOUT drive VOUT adiode", "adiode"),
     "hold": ("pmos", 0.3, 0.5, 1, "VOUT drive", "ok"),
     "hold_cap": ("nmosHV", 12.0, 12.0, 2, "VSS VSS VSS", "drive"),
-    "driver": ("pmos", 3.0, 0.5, 1, "VOUT GATE", "drive"),
+    "driver": ("pmos", 4.0, 0.5, 1, "VOUT GATE", "drive"),
     # gate stack, each diode in an isolated p-well
     "stack4": ("nmos", 1.5, 0.5, 1, "stack3 GATE", "GATE"),
     "stack3": ("nmos", 1.5, 0.5, 1, "stack2 stack3", "stack3"),
@@ -42,13 +42,13 @@ DEVICES = {
     # shunt
     "shunt": ("nmosHV", 15.0, 0.45, 3, "VSS VOUT VSS VOUT", "GATE"),
     # VREF-free path
-    "free1": ("pmosHV", 6.0, 1.0, 2, "VOUT free1 VOUT", "free1"),
-    "free2": ("pmosHV", 6.0, 1.0, 2, "free1 free2 free1", "free2"),
-    "free3": ("pmosHV", 6.0, 1.0, 2, "free2 vfree free2", "vfree"),
+    "free1": ("pmosHV", 8.0, 1.0, 2, "VOUT free1 VOUT", "free1"),
+    "free2": ("pmosHV", 8.0, 1.0, 2, "free1 free2 free1", "free2"),
+    "free3": ("pmosHV", 8.0, 1.0, 2, "free2 vfree free2", "vfree"),
     "free_leak": ("nmos", 0.3, 4.0, 1, "VSS vfree", "VSS"),
     "free_pull": ("nmosHV", 2.0, 1.0, 2, "VSS free_gate VSS", "vfree"),
-    "free_load": ("pmosHV", 0.15, 40.0, 1, "free_gate VOUT", "VSS"),
-    "free_inject": ("pmos", 4.0, 1.5, 2, "VOUT GATE VOUT", "free_gate"),
+    "free_load": ("pmosHV", 0.15, 10.0, 1, "free_gate VOUT", "VSS"),
+    "free_inject": ("pmos", 1.0, 1.5, 2, "VOUT GATE VOUT", "free_gate"),
     "fall_cap": ("nmosHV", 2.0, 4.0, 1, "fall fall", "VOUT"),
     "fall_diode": ("nmos", 0.3, 1.0, 1, "VSS fall", "fall"),
     "fall_pull": ("nmos", 0.3, 2.0, 1, "fall vfree", "VSS"),

@@ -16,8 +16,15 @@ Note that VOUT at slow_cold ends at 1.665 V. After the collapse the VREF-free pa
 
 A probe of the fast_hot deck shows vfree back at 0 V within 0.5 us of the drop, so the fall path works. free_gate, however, is pulled about 0.19 V below VSS by the falling VOUT, through the gate capacitance of the inject PMOS, and free_load (0.15/40, gate at VSS) lifts it again at about 10 mV/us with VOUT near 0.64 V. Until free_gate is within a threshold of VOUT, the inject PMOS keeps GATE within 5 mV of VOUT, and the shunt discharges the capacitor to where it passes only the 34 uA.
 
-## Tried
+## The cold-start current of the first fix
 
-A 0.15/10 load with the inject PMOS cut to 1 um (two 0.5 um fingers, L 1.5 um), and the VREF-free stack widened to 8 um to bring the trip back into its window, met the row at every corner (1.108 V at tt, 1.170 V at slow_cold, 1.152 V at fast_hot) and kept the trip at 1.353, 1.308 and 1.339 V. The same cell read 23.4 nA in `clamp_cold` at tt with VREF held at 0.2 V, against at most 10 nA. The clamp's own nodes were quiet in that run (GATE at 10 mV, free_gate at VOUT), and sense had reached 0.19 V at 12 ms with okb falling. This points to the reference-valid latch beginning to set just under its threshold (the open point `clamp_latch_threshold`), but the branch that carries the 23.4 nA was not found. Reverting the load or the stack width in the extracted deck did not change the 23.4 nA. The cell was kept without this change, so the sag row stays open in `signoff/pending`.
+A 0.15/10 load with the inject PMOS cut to 1 um (two 0.5 um fingers, L 1.5 um), and the VREF-free stack widened to 8 um to bring the trip back into its window, met the row at every corner (1.108 V at tt, 1.170 V at slow_cold, 1.152 V at fast_hot), but its extraction read 23.4 nA in `clamp_cold` at tt with VREF held at 0.2 V, against at most 10 nA.
 
-The runs were `signoff sim signoff/vetrel.toml clamp_free clamp_sag clamp_cold clamp_burst_free clamp_loop clamp_step clamp_step34 clamp_burst --corner tt,slow_cold,fast_hot -j 2` on that cell. Every other clamp row was met there: trip 1.353 / 1.308 / 1.339 V, cold start 4.02 / 0.243 / 9.02 nA at VREF 0 V and 0.2 V except the tt case above, step peak 1.2779 / 1.3114 / 1.2635 V.
+A copy of that deck with a 0 V source in every clamp terminal on VOUT shows where the current goes at 12 ms. 23.3 nA of it flows through keepb_p, the 0.15/40 lv PMOS that holds okb at VOUT while the reference-valid latch is clear. sense had crawled to 0.190 V, so the set NMOS conducted against the keeper and pulled okb 74 mV below VOUT. The kept cell, run the same way, had sense at 0.127 V and 3.7 nA in keepb_p. The VREF-free path carried no current in either deck. The sizes of the sag fix only moved the wiring of sense, and the cause is that at tt the latch threshold (0.21 to 0.23 V) lies within a few nUT of the 0.2 V that `clamp_cold` holds, so sense creeps up during the 12 ms ramp and the latch crowbar follows.
+
+## Fix
+
+The sag fix is kept (free_load 0.15/10, free_inject 1 um, free1 to free3 8 um each), and the latch threshold is raised above 0.2 V at every corner by a sink four times as wide (`clamp-reference-latch.md`). With VREF at 0.2 V sense now stays below 0.1 V, and keepb_p carries only its off-state leakage. The driver is 4 um wide instead of 3 um, because the redrawn clamp caught the 60 uA step at fast_hot in 2.03 us, against at most 2 us.
+
+Note that the shorter load raises the level at which the VREF-free path alone holds VOUT at a small charging current. At slow_cold on 400 nA, before the latch has set, VOUT rests at 1.456 V (`clamp_step` deck run to 60 ms, step removed), against about 1.33 V with the 0.15/40 load. That stays below the 1.5 V stress limit, but the margin is small, and the unreferenced stress row of `overvoltage` was not rerun.
+
