@@ -3,9 +3,9 @@
 
 * reference detector
 * A copy of the reference current is compared with the off-state leakage of a matched hv
-* device with 3500 times its W/L, so sense rises once VREF passes about 0.23 V (ss 0 C) to 0.31 V
+* device with 3500 times its W/L, so sense rises once VREF passes 0.21 to 0.25 V (ss 0 C) to 0.31 V
 * (ff 70 C), above the 0.2 V of a reference that has not started. At ss 0 C the set takes about
-* 17 ms after VREF settles.
+* 20 ms after VREF settles.
 xdet_in det_mirror VREF VSS VSS sg13_hv_nmos w=0.3u l=6u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xdet_diode det_mirror det_mirror VOUT VOUT sg13_hv_pmos w=0.6u l=2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
 xdet_mirror sense det_mirror VOUT VOUT sg13_hv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u

@@ -46,7 +46,7 @@ To add a group of devices, give each device a line in the `DEVICES` table (kind,
 | drc | 0 errors |
 | lvs | match (netgen: circuits match uniquely) |
 | pex | 189.0 fF of wiring (`clamp.wiring_fF`), the extraction matches the schematic |
-| area | 6562 um2 (`clamp.area_um2`) |
+| area | 6830.3 um2 (`clamp.area_um2`) |
 
 Signoff's own extraction serves the clamp, so `layout/extract.py` is not used for it. Magic gives each stack diode the body of its isolated p-well, which is what the schematic has (bulk on source), so LVS matches. The isolboxes' own junctions (p-well to nBuLay to substrate) are in neither netlist, because the schematic holds no isolbox.
 
@@ -54,10 +54,10 @@ Signoff's own extraction serves the clamp, so `layout/extract.py` is not used fo
 
 `benches/clamp_hold.sp` ramps VOUT to 1.30 V behind 1 ohm with VREF held at 0.36 V and CTAP at 0.39 V (0.3 VOUT), waits 60 ms, and reads the shunt current. The deck fails if the reference-valid latch has not set or if the current still moves by more than 1% between 50 and 60 ms. The row asks for at least 60 uA, the step that `clamp_step` must catch below 1.32 V.
 
-| `signoff sim signoff/clamp.toml clamp_hold --corner C -j 2` | tt | slow_cold | fast_hot |
+| `signoff run signoff/clamp.toml -j 1` | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Schematic (`--schematic`), uA | | 840.9 | |
-| Extracted, uA | 1010.3 | 841.1 | 1120.9 |
+| Extracted, uA | 1014.5 | 841.3 | 1129.8 |
 
 The first deck read the current at 20 ms and gave 47.3 uA at slow_cold on the extraction (114.2 uA on the schematic), which varied from 47 to 516 uA between floorplans. At slow_cold the latch sets about 8 ms after VREF is up, and the amplifier's tail of about 40 pA then slews the drive node's 0.5 pF so slowly that drive was still at 1.00 V at 20 ms. It reached 0.60 V at 40 ms, where the shunt already carried 839 uA (the same deck run to 80 ms through a copy of `signoff/clamp.toml`). The figure at 20 ms was the slew, not the held current, so the deck now waits until the current has settled.
 
@@ -99,3 +99,5 @@ Both directions matter. With free_gate's track moved beside the shield, the slow
 The rest of the difference comes from the devices. Magic's netlist sets `pre_layout=0` on every MOS, which drops the kit's pre-layout allowance for overlap capacitance. Added to every clamp device of the schematic deck (the deck that `signoff sim ... --schematic` writes, run again in ngspice), it moves the VREF-free trip at slow_cold from 1.332 V to 1.408 V and the held shunt current at slow_cold from 134.8 uA to 390 uA. Splitting the pair and the load into 1 um fingers in the same deck moved the held current at slow_cold by 1.7 uA only.
 
 Deleting the capacitors of GATE from the extracted deck of `clamp_step` at slow_cold brought the peak from 1.3247 V to 1.3164 V, the schematic's figure, and deleting only GATE's 6.2 fF to VSS brought it to 1.3197 V. The driver therefore sits beside free_inject, and the shunt and the stack lie under them, which shortens GATE from 50 um to 23 um of channel. GATE's track is 0.3 um wide. GATE now carries 11.5 fF against 15.5 fF, and the peak is 1.3241 V, 0.6 mV better. The drive track lies beside the grounded shield, so that it couples 2.4 fF to VOUT and 31 fF to VSS, which made no difference to the peak. The same move took the VREF-free trip at slow_cold from 1.454 V to 1.440 V. The schematic's catch at slow_cold has 3.7 mV of margin, which the remaining wiring of GATE and the stack uses up.
+
+The table above was run on the cell of commit 7d6d94a. The figures of the current cell, with the sag fix and the wider detector sink, are in `clamp-unreferenced-sag.md`.

@@ -26,5 +26,27 @@ A copy of that deck with a 0 V source in every clamp terminal on VOUT shows wher
 
 The sag fix is kept (free_load 0.15/10, free_inject 1 um, free1 to free3 8 um each), and the latch threshold is raised above 0.2 V at every corner by a sink four times as wide (`clamp-reference-latch.md`). With VREF at 0.2 V sense now stays below 0.1 V, and keepb_p carries only its off-state leakage. The driver is 4 um wide instead of 3 um, because the redrawn clamp caught the 60 uA step at fast_hot in 2.03 us, against at most 2 us.
 
-Note that the shorter load raises the level at which the VREF-free path alone holds VOUT at a small charging current. At slow_cold on 400 nA, before the latch has set, VOUT rests at 1.456 V (`clamp_step` deck run to 60 ms, step removed), against about 1.33 V with the 0.15/40 load. That stays below the 1.5 V stress limit, but the margin is small, and the unreferenced stress row of `overvoltage` was not rerun.
+Note that the shorter load raises the level at which the VREF-free path alone holds VOUT at a small charging current. At slow_cold on 400 nA, before the latch has set, VOUT rests at 1.456 V (`clamp_step` deck run to 60 ms, step removed), where the same path with the 0.15/40 load held about 1.33 V (`clamp-reference-latch.md`). That stays below the 1.5 V stress limit, but the margin is small, and the unreferenced stress row of `overvoltage` was not rerun.
 
+## Results
+
+The figures come from `signoff sim signoff/vetrel.toml clamp_loop clamp_cold clamp_free clamp_step clamp_step34 clamp_burst clamp_burst_free clamp_sag clamp_latch --corner tt,slow_cold,fast_hot -j 1`, `signoff sim signoff/vetrel.toml idle --corner tt` and `signoff run signoff/clamp.toml -j 1` (DRC clean, LVS match, area 6830.3 um2), all on the extraction that `make layout` wrote from this cell.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| `clamp_unreferenced_sag` (V) | at least 1.0 | 1.106 | 1.169 | 1.151 |
+| `clamp_stability`, worst of light and full shunt (deg) | at least 45 | 84.7 | 87.4 | 53.7 |
+| `clamp_cold_start`, worst of VREF 0 and 0.2 V (nA) | at most 10 | 0.795 | 0.213 | 8.25 |
+| `clamp_vref_free` (V) | 1.25 to 1.45 | 1.351 | 1.304 | 1.339 |
+| `clamp_step_peak` (V) | at most 1.32 | 1.2777 | 1.3095 | 1.2626 |
+| `clamp_step_catch` (us) | at most 2 | 1.66 | 1.70 | 2.00 |
+| `clamp_step34_peak` (V) | at most 1.32 | 1.2649 | 1.2921 | 1.2476 |
+| `clamp_step34_catch` (us) | at most 1.5 | 2.46 | 2.46 | 2.82 |
+| `clamp_burst_release` (V) | at least 1.0 | 1.130 | 1.172 | 1.078 |
+| `clamp_burst_free_release` (V) | at least 1.0 | 1.347 | 1.215 | 1.210 |
+| `clamp_latch_stuck` (V) | at most 0.1 | 0.00002 | 0.00001 | 0.00005 |
+| `clamp_latch_valid` (V) | at least 0.98 | 1.080 | 1.080 | 1.074 |
+| `clamp_shunt_current` (uA) | at least 60 | 1014.5 | 841.3 | 1129.8 |
+| `idle_current`, detector and clamp (nA) | at most 20 | 3.03 | | |
+
+Both settling rows read a slope between -0.0006 and 0 mV/us. `clamp_step34_catch` stays open. Note that `clamp_step_catch` at fast_hot is exactly at its limit. During the 1.4 mA hold of `clamp_sag`, VOUT reaches 1.528 V at slow_cold and 1.513 V at fast_hot.

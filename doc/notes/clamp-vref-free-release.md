@@ -11,7 +11,7 @@ With VREF held at 0 V and VOUT rising at 16 mV/us, the first cut's VREF-free pat
 ## Fix
 
 - `free_gate` is loaded by a long hv PMOS with its gate at VSS, a defined current of tens of nanoamps that pulls it back to VOUT as soon as the pull device lets go. The inject PMOS turns on only when the hv pull NMOS overcomes this load.
-- The stack devices are 6 um wide, so `vfree` sits about 1.0 V below VOUT at every corner.
+- The stack devices are 8 um wide (6 um in the first fix, widened with the shorter load of `clamp-unreferenced-sag.md`), so `vfree` sits about 1.0 V below VOUT at every corner.
 - A capacitor from VOUT into the source of a common-gate NMOS discharges `vfree` whenever VOUT falls, which ends the hold at the end of a burst.
 - The pull device is hv. An lv pull passed 5 to 7 nA at fast_hot with VOUT at 1.08 V, and `clamp_cold` read 18 to 72 nA there.
 
