@@ -36,3 +36,18 @@ The clamp's cases were run again on the extracted clamp with the sizes of `clamp
 
 All four clamp cases stay open. The cold-start case at ff, 0 C read 15.7 nA on the schematic clamp and is worse on the extraction.
 
+
+## Clamp cases after the sag fix and the wider detector sink
+
+The same command, `signoff sim doc/records/crossings.toml clamp_loop clamp_cold clamp_free --corner ss_hot,ff_cold -j 1`, was run on the extraction of the cell described in `clamp-unreferenced-sag.md`.
+
+| Case | Figure | Limit |
+|---|---|---|
+| `clamp_loop` at ss, 70 C | 89.4 deg (light) and 97.4 deg (full shunt) | at least 45 deg |
+| `clamp_loop` at ff, 0 C | 85.3 deg | at least 45 deg |
+| `clamp_cold` at ff, 0 C | 2.09 nA with VREF at 0 V, 2.45 nA with VREF held at 0.2 V | at most 10 nA |
+| `clamp_cold` at ss, 70 C | 3.04 nA | at most 10 nA |
+| `clamp_free` at ss, 70 C | Trip at 1.252 V | 1.25 to 1.45 V |
+| `clamp_free` at ff, 0 C | Trip at 1.532 V | 1.25 to 1.45 V |
+
+The cold-start case at ff, 0 C is met. The shorter free_load holds free_gate at VOUT early in the ramp, and with the latch threshold above 0.2 V the set NMOS no longer draws against keepb_p. The loop at ss, 70 C now has a unity-gain crossing at both shunt currents, and the trip at ss, 70 C is inside its window by 2 mV. The trip at ff, 0 C stays open.
