@@ -10,7 +10,7 @@ The drive capacitor holds drive against VSS. Until the reference is up the ampli
 
 ## Fix
 
-A PMOS pulls drive to VOUT until the reference-valid latch has set (see `clamp-reference-latch.md`). The latch powers up invalid and sets once VREF passes about 0.17 to 0.25 V, depending on the corner. The capacitor on drive is thick oxide.
+A PMOS pulls drive to VOUT until the reference-valid latch has set (see `clamp-reference-latch.md`). The latch powers up invalid and sets once VREF passes about 0.21 to 0.31 V, depending on the corner. The capacitor on drive is thick oxide.
 
 ## Run that shows it
 

@@ -18,7 +18,7 @@ Two failures were met while building it:
 - A PMOS that switched the detector off once the latch had set removed the set drive while the latch was still flipping, and the `idle` run at tt stopped with 'timestep too small' at 1.28 ms. The detector now stays on. It draws a few picoamps at tt.
 - At slow_cold `sense` rises at about 40 mV/ms, so the latch crawls through its threshold. With an 8 um pull-up on okb the crawl drew about 110 nA of crowbar current, VOUT in the `powergood` bench sagged 11 mV through its 100 kohm source, and the run stopped with 'timestep too small' at 13.3 ms (and in 2 of 30 mismatch samples). The pull-up is now 40 um long, and `powergood` at slow_cold runs with all 30 samples.
 
-At slow_cold the hv copy of the reference passes only picoamps, so the latch sets about 8 ms after VREF has settled. Until then drive is held at VOUT and the VREF-free path alone limits VOUT, near 1.33 V. The `clamp_step` and `clamp_burst` benches wait until 25 ms for this and fail if the latch has not set.
+At slow_cold the hv copy of the reference passes only picoamps, so with the first 22 um sink the latch set about 8 ms after VREF had settled. Until then drive is held at VOUT and the VREF-free path alone limits VOUT, then near 1.33 V. The `clamp_step` and `clamp_burst` benches fail if the latch has not set before their step (now at 45 ms, see below).
 
 ## Runs that show it
 
