@@ -40,4 +40,4 @@ The test-mode run `system_test` (25 MHz TCK, 2 pF on VOUT) reads the following.
 | slow_cold | no PG edge | no figure | `signoff sim signoff/vetrel.toml system_test --corner slow_cold` |
 | fast_hot | no figure | no figure | `signoff sim signoff/vetrel.toml system_test --corner fast_hot` |
 
-At slow_cold PG did not rise within the 9.5 us run. At fast_hot ngspice stopped with 'timestep too small' at `xdut.xchain.n13` at 4.124 us, as the count command turns the drive on, and a rerun of the same deck with `method=trap` stopped in the same way at `xdut.xchain.n15` at 4.161 us. The same deck cut at 4.6 us runs past this point without error with the cell before the rework, and stops in the same way with the reworked cell when its MIM hold capacitor is replaced by a 20 x 20 um hv NMOS capacitor, so the failure comes with the rework but not from the MIM capacitor. Its cause has not been found, and both rows stay open.
+At slow_cold PG did not rise within the 9.5 us run. At fast_hot ngspice stopped with 'timestep too small' at `xdut.xchain.n13` at 4.124 us, as the count command turns the drive on, and a rerun of the same deck with `method=trap` stopped in the same way at `xdut.xchain.n15` at 4.161 us. The same deck cut at 4.6 us runs past this point without error with the cell before the rework, and stops in the same way with the reworked cell when its MIM hold capacitor is replaced by a 20 x 20 um hv NMOS capacitor, so the failure comes with the rework but not from the MIM capacitor. The runs that narrowed it down are listed in `pgood-timestep-too-small.md`. Its cause has not been found, and both rows stay open.
