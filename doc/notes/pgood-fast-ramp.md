@@ -70,6 +70,25 @@ These were run in ngspice on copies of the run decks that the commands above wro
 
 The bias that slow_cold needs is about 0.3 nA at rest, so that the held mirrors reach tens of nanoamps by VOUT = 1.0 V. With a source that spreads 22 times, that bias is 7 nA at fast_hot, and the bias diode, the tail and the second-stage pull-up together draw four times that, about 28 nA. The `startup` bench at fast_hot settles VOUT within a millivolt of the trip on its 10 Mohm source, so every 0.1 nA more at fast_hot costs a millivolt, and the detector then holds VOUT at its threshold.
 
+## Bias switch width
+
+The bias switch (`xbias_switch`, gated by kick) sits between the PMOS mirror gates (cbias) and the hold capacitor. At 0.5 um wide it is a high resistance at slow_cold, where its gate drive is only VOUT less about 0.5 V, so the hold acts on cbias only weakly. A 4 um switch (L 0.5 um) was run with the block decks (`signoff sim signoff/vetrel.toml BENCH --corner CORNER`, the powergood and board_ramp decks with their 30 samples).
+
+| Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `fast_ramp` rise_v (V) | 1.0587 | 1.0795 | 1.0429 |
+| `fast_ramp` start_rise_v (V) | 1.074 | 1.098 | 1.055 |
+| `startup` rise (V) | 1.0017 | 1.0185 | 0.9760 |
+| `powergood` rise (V) and hysteresis (mV) | 0.9973, 96.0 | 1.0093, 102.0 | 0.9772, 93.3 |
+| `powergood`, 30 samples, rise (V) and hysteresis (mV) | 0.955 to 1.049, 92.2 | 0.966 to 1.061, 98.3 | 0.933 to 1.030, 88.4 |
+| `board_ramp` rise (V) and its 30 samples (V) | 1.0104, 0.967 to 1.063 | 1.0117, 0.966 to 1.068 | 0.9872, 0.943 to 1.041 |
+| `board_hold` peak PG (mV) | 0.23 | 0.43 | 0.26 |
+| `idle`, detector and clamp (nA) | 3.13 | | |
+| `system` pg_rise_v (V) | 1.0408 | not run | not finished |
+| `system_test` count (cycles) and R_out error (%) | 0, 1.21 | not run | stops at the drive edge |
+
+The 0.1 V/us row is met at slow_cold by 0.5 mV. Every block figure stays within a few millivolts of the committed cell's, `idle` grows from 3.04 to 3.13 nA, and the whole circuit at tt reads PG at 1.0408 V instead of 1.0757 V (`signoff sim signoff/vetrel.toml system --corner tt`). The cell was not changed, because the `system` run at fast_hot, where `system_normal` is met today at 1.0535 V, was not run to its end with the wider switch, and the change can be kept only once every row that is met today has been rerun.
+
 ## Status
 
 Open at slow_cold, 1.082 V against 1.08 V. The bench and its three rows are in `signoff/vetrel.toml`, and `powergood_fast_rise` is on the pending list. A fix needs either a bias source that spreads less than about 10 times over the corners, or less draw at fast_hot near the trip (the divider alone takes 7.2 nA there), so that the bias can grow at slow_cold.
