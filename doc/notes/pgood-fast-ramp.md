@@ -72,7 +72,7 @@ The bias that slow_cold needs is about 0.3 nA at rest, so that the held mirrors 
 
 ## Bias switch width
 
-The bias switch (`xbias_switch`, gated by kick) sits between the PMOS mirror gates (cbias) and the hold capacitor. At 0.5 um wide it is a high resistance at slow_cold, where its gate drive is only VOUT less about 0.5 V, so the hold acts on cbias only weakly. A 4 um switch (L 0.5 um) was run with the block decks (`signoff sim signoff/vetrel.toml BENCH --corner CORNER`, the powergood and board_ramp decks with their 30 samples).
+The bias switch (`xbias_switch`, gated by kick) sits between the PMOS mirror gates (cbias) and the hold capacitor. Its gate is at VSS and its source at cbias, so its gate drive is small, and at 0.5 um wide its resistance lets cbias move away from the held node while VOUT ramps. A 4 um switch (L 0.5 um) was run with the block decks (`signoff sim signoff/vetrel.toml BENCH --corner CORNER`, the powergood and board_ramp decks with their 30 samples).
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
