@@ -48,8 +48,9 @@ xcap_bottom VSS CTAP VSS VSS sg13_hv_nmos w=7.5u l=7.5u ad=2.55p as=2.55p pd=15.
 * The bias is the gate tunnelling current of a thin-oxide PMOS, which spreads about 22 times
 * from slow_cold to fast_hot, where a mirror of the reference spreads about 250 times. The
 * switch stays open while kick is high, so power-good cannot rise before the reference is up.
+* The switch is wide, so that the mirror gates reach the hold capacitor through a low resistance.
 xcbias_p cbias cbias VOUT VOUT sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbias_switch gbias kick cbias VOUT sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbias_switch gbias kick cbias VOUT sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xbias_source VOUT leak VOUT VOUT sg13_lv_pmos w=7u l=7u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 xbias_diode leak leak VSS VSS sg13_hv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.7u ps=16.7u
 xbias_mirror gbias leak VSS VSS sg13_hv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.7u ps=16.7u

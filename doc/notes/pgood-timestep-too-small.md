@@ -58,6 +58,6 @@ With the clamp's extraction in the deck (and the chain's extracted capacitors in
 
 ### Status
 
-The cause has not been found. No single device of the detector decides the failure: removing or changing one part passes in one deck and fails in the other, and only the whole cell before the rework passes in both. The failure is a Newton failure at one point of a 0.2 ns edge that moves every chain node at once, and it is tipped by small changes of the load on VOUT. Note that ngspice names the node with the largest error (n13, or n15 with trap integration), which is not necessarily the device that fails to converge. The detector is unchanged by these runs, and `system_test_count` and `system_test_rout` stay open at fast_hot.
+The cause has not been found. No single device of the detector decides the failure: removing or changing one part passes in one deck and fails in the other, and only the whole cell before the rework passes in both. The failure is a Newton failure at one point of a 0.2 ns edge that moves every chain node at once, and it is tipped by small changes of the load on VOUT. Note that ngspice names the node with the largest error (n13, or n15 with trap integration), which is not necessarily the device that fails to converge. The 4 um bias switch is kept for the fast ramp (`pgood-fast-ramp.md`), but it does not cure this stop, and `system_test_count` and `system_test_rout` stay open at fast_hot.
 
 The variants with the hold capacitor directly on cbias also fail `fast_ramp` at slow_cold on the rise from 0 V (PG at 0.842 V, and 0.848 V with the 125 fF capacitor, against the row's 0.92 V), because the capacitor holds cbias low while the reference starts, and the second stage overpowers the comparator as soon as it is armed.
