@@ -158,5 +158,13 @@ One reader went through the built cells, benches and pending list, with block ru
      - ``system_normal``, with tests in ``tests/test_benches.py``.
    * - After a heavy hold with VREF at 0, the VREF-free path kept the shunt on while VOUT fell to 0.64 to 0.81 V.
      - Brown-out when the reader pauses before the reference starts
-     - Open (``doc/notes/clamp-unreferenced-sag.md``).
-     - ``clamp_sag`` row ``clamp_unreferenced_sag`` at every corner.
+     - A shorter load on the inject gate, a narrower inject and wider VREF-free diodes, with the latch's threshold raised above a stuck 0.2 V reference by a wider detector sink (``doc/notes/clamp-unreferenced-sag.md``, ``doc/notes/clamp-reference-latch.md``).
+     - ``clamp_sag`` row ``clamp_unreferenced_sag`` and ``clamp_latch`` rows ``clamp_latch_stuck`` and ``clamp_latch_valid`` at every corner.
+   * - The quiescent run that presets every RF run ended at 10 ms, in the middle of the clamp latch's set at slow_cold, so the held runs subtracted 74 nA of crowbar current from the chain's.
+     - False sensitivity figure at slow_cold
+     - The quiescent run is lengthened until its supply current has settled (``doc/notes/quiescent-latch-set.md``).
+     - Every RF bench prints the quiescent supply and how far it moved.
+   * - ``clamp_hold`` read the shunt current at 20 ms, while the amplifier's picoamp tail was still slewing the drive node at slow_cold.
+     - False miss of the clamp's block row
+     - The deck reads at 60 ms and fails unless the current has settled (``doc/notes/clamp-layout.md``).
+     - ``clamp_shunt_current`` in ``signoff/clamp.toml``.
