@@ -115,7 +115,7 @@ For example, 0x78 turns on the drive, buffer and mux on VOUT and starts the coun
 
 ## How the benches work
 
-The RF benches (`sensitivity`, `sens_search`, `overvoltage`, `system`) are Python command benches under `vetrel/benches/`. Each one chooses its trim code, runs a quiescent transient in which VOUT ramps up with no carrier so that the reference starts as it does on the board, and presets the RF run from it. A run with VOUT held iterates the chain's presets with a Newton step on the measured node drifts until no node drifts by more than 0.1 nA worth of current, or 0.5% of the output where that is larger, and a run whose drift stalls is run again twice as long. RF runs use `method=trap` with a maximum step of T/100, because gear integration changed the rectified current with the step (`doc/notes/chain-gear-integration.md`).
+The RF benches (`sensitivity`, `sens_search`, `overvoltage`, `system`) are Python command benches under `vetrel/benches/`. Each one chooses its trim code, runs a quiescent transient in which VOUT ramps up with no carrier so that the reference starts as it does on the board, lengthened until its supply current has settled, and presets the RF run from it. A run with VOUT held iterates the chain's presets with a Newton step on the measured node drifts until no node drifts by more than 0.1 nA worth of current, or 0.5% of the output where that is larger, and a run whose drift stalls is run again twice as long. RF runs use `method=trap` with a maximum step of T/100, because gear integration changed the rectified current with the step (`doc/notes/chain-gear-integration.md`).
 
 With VOUT held by the bench, the blocks supplied from VOUT alone (`pgood`, `clamp`, `testmux`, `testbuf`, `testio`) see no RF, so a held run simulates at RF only `tank_trim`, `chain` and `testdrive`, and subtracts the draw of the other blocks, which it reads at the end of the quiescent transient of the whole circuit. This gives the same net current as the whole circuit within 0.1 nA at a quarter of the cost (`doc/notes/rf-run-cost.md`). `overvoltage` lets VOUT move, so it simulates tank, chain, test drive, detector and clamp together, and `system` simulates the whole circuit. In normal mode the controller is unpowered, so the normal-mode RF runs tie its outputs to VSS instead of running d_cosim.
 
