@@ -70,7 +70,7 @@ A blank cell means that the row is judged at tt only, or, for a row over 30 mism
 | `tank_trim` | RFIN pad and ESD diodes, four binary cap_cmim branches (11 fF LSB) switched to VSS by sg13_lv NMOS whose gates are the TRIM pins | none |
 | `chain_stage`, `chain` | One diode-connected sg13_lv NMOS (W 8u, L 0.35u) in its own isolated p-well tied to its anode, deep n-well at VOUT, and a 0.25 pF cap_cmim. Sixteen stages, odd nodes coupled to RFIN, drawn in two rows inside a grounded guard ring (`doc/chain_layout.png`) | none |
 | `pgood` | Self-biased reference (VREF about 0.36 V), matched PMOS divider with taps PTAP and CTAP, hysteretic comparator biased from gate leakage, whose bias mirrors are held while VOUT ramps, output inverters | VOUT |
-| `clamp` | Amplifier comparing CTAP with VREF, held off by a reference-valid latch that only a VOUT power-up clears, driving an sg13_hv shunt through a stack of four diodes, so the shunt current grows with about the fourth power of the driver current. A VREF-free diode stack turns the shunt on between 1.30 and 1.33 V. Drawn as two facing device rows with the input pair and mirror common-centroid (`doc/clamp_layout.png`) | VOUT |
+| `clamp` | Amplifier comparing CTAP with VREF, held off by a reference-valid latch that only a VOUT power-up clears, driving an sg13_hv shunt through a stack of four diodes, so the shunt current grows with about the fourth power of the driver current. A VREF-free diode stack turns the shunt on between 1.30 and 1.35 V. Drawn as two facing device rows with the input pair and mirror common-centroid (`doc/clamp_layout.png`) | VOUT |
 | `testdrive` | Tester clock gated by DRV, level-shifted, NMOS output stage on VDD33, 0.48 pF into RFIN | VDD33 |
 | `testmux` | Four sg13_hv transmission gates (VOUT, VREF, PTAP, GATE) with level shifters and a well switch on max(VOUT, VDD33) | VDD33 |
 | `testbuf` | Two-stage Miller follower on sg13_hv, PMOS input pair, drives ATEST into 20 pF | VDD33 |
