@@ -36,10 +36,15 @@ def last_point(text):
     return found
 
 
+def branch_names(source):
+    """The names ngspice gives the branch current of a voltage source in a raw file."""
+    return (f"{source}#branch", f"i({source})")
+
+
 def last_current(text, source):
     """Branch current of one voltage source at the last time point; a missing source fails."""
     for name, kind, value in last_values(text):
-        if kind == "current" and name.lower() in (f"{source}#branch", f"i({source})"):
+        if kind == "current" and name.lower() in branch_names(source):
             return value
     raise ValueError(f"no branch current of {source} in the raw file")
 
@@ -48,8 +53,7 @@ def current_at(text, source, time):
     """Branch current of one voltage source at the last time point at or before time; a missing source fails."""
     variables, body = table(text)
     count = len(variables)
-    wanted = [index for index, (_, name, _) in enumerate(variables)
-              if name.lower() in (f"{source}#branch", f"i({source})")]
+    wanted = [index for index, (_, name, _) in enumerate(variables) if name.lower() in branch_names(source)]
     if not wanted:
         raise ValueError(f"no branch current of {source} in the raw file")
     found = None
