@@ -57,14 +57,14 @@ CROSSING_BENCHES := stage buffer drive mux_off por powergood startup board_ramp 
 crossings: all layout
 	signoff sim doc/records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  -j 3 --out build/crossings > build/crossings.log 2>&1 || true
-	{ echo "Written by make crossings: signoff sim doc/records/crossings.toml, extracted chain and schematic blocks, corners $(CROSSINGS)"; \
+	{ echo "Written by make crossings: signoff sim doc/records/crossings.toml, extracted chain and clamp, other blocks as schematics, corners $(CROSSINGS)"; \
 	  grep -E "^row|^[a-z_]+ [a-z_]+: " build/crossings.log; } > doc/records/crossings.txt
 
 # Recorded, not in CI: fixed-seed mismatch of VOUT held by the clamp at the chain's -6 dBm current
 vout-mismatch: all
 	signoff sim doc/records/mismatch.toml clamp_burst --samples 30 -j 4 --out build/vout_mismatch \
 	  > build/vout_mismatch.log 2>&1 || true
-	{ echo "Written by make vout-mismatch: signoff sim doc/records/mismatch.toml clamp_burst --samples 30, schematic"; \
+	{ echo "Written by make vout-mismatch: signoff sim doc/records/mismatch.toml clamp_burst --samples 30, extracted clamp"; \
 	  grep -E "^row|^clamp_burst " build/vout_mismatch.log; } > doc/records/vout_mismatch.txt
 
 clean:

@@ -41,3 +41,17 @@ The test-mode run `system_test` (25 MHz TCK, 2 pF on VOUT) reads the following.
 | fast_hot | no figure | no figure | `signoff sim signoff/vetrel.toml system_test --corner fast_hot` |
 
 At slow_cold PG did not rise within the 9.5 us run. At fast_hot ngspice stopped with 'timestep too small' at `xdut.xchain.n13` at 4.124 us, as the count command turns the drive on, and a rerun of the same deck with `method=trap` stopped in the same way at `xdut.xchain.n15` at 4.161 us. The same deck cut at 4.6 us runs past this point without error with the cell before the rework, and stops in the same way with the reworked cell when its MIM hold capacitor is replaced by a 20 x 20 um hv NMOS capacitor, so the failure comes with the rework but not from the MIM capacitor. The runs that narrowed it down are listed in `pgood-timestep-too-small.md`. Its cause has not been found, and both rows stay open.
+
+## The normal-mode row at slow_cold
+
+### Third attempt: settled chain at the start
+
+In the clean-clone CI run of ffd2471, `system` at slow_cold scaled the storage to 0.50 pF (86.7 nA net at 0.95 V) and ended its 2,000 cycles at VOUT = 0.886 V with no PG edge. Its charge deck was rerun with VOUT sampled along the run (ngspice on a copy of `charge.sp` from that run). VOUT first fell from 0.880 to 0.845 V within 0.2 us of the RF start and then rose at about 21 mV/us, to 0.882 V at 2 us.
+
+The chain nodes of that deck start on a straight line from VSS to VOUT, while the settled chain sits 10 to 17 mV higher on every node. The same deck was run with each chain node preset to 0.88 times its settled level at 1.0 V (the `sensitivity` run at slow_cold of the same CI run). It ended at 0.886 V as before, so the unsettled start does not cost the rise.
+
+### Why the row is out of reach there
+
+The rise rate gives the load that VOUT carries. 80 nA into about 21 mV/us is 3.9 pF, of which 0.5 pF is the scaled storage and the rest is the detector's held bias (1 pF of hold times the bias diode, the tail and the second-stage pull-up, `pgood-fast-ramp.md`). Whatever the storage, the chain's 80 nA at slow_cold therefore lifts VOUT by at most 80 nA x 2.17 us / 3.4 pF, about 50 mV, in the 2,000 cycles of the run, where PG needs VOUT to travel from the start at 0.88 V past the 1.0 V trip. A start at 0.95 V would still fall about 35 mV at the RF start and need another 85 mV. The held bias is what meets `fast_ramp` at slow_cold (by 0.5 mV), so it cannot be taken out for this row. On the board's 1 nF the same draw is 0.4% of the load, and `board_ramp` shows PG at 1.012 V at the slow_cold rate of the chain at -18 dBm.
+
+`system_normal` stays open at slow_cold after three recorded attempts (the reworked detector, the scaled PG load and the settled start), and is met at tt and fast_hot.
