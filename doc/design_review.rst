@@ -33,7 +33,7 @@ First review
    * - A VREF 3.5% high moves the clamp's 200 uA point above 1.32 V.
      - Blocks overvoltage_vout
      - Regulation at 1.20 V nominal, full current by 1.27 V.
-     - ``overvoltage`` at every corner; ``make vout-mismatch`` records the clamped VOUT over 30 samples, which misses 1.32 V at slow_cold by 2.5 mV (listed in ``signoff/pending``).
+     - ``overvoltage`` at every corner; ``make vout-mismatch`` records the clamped VOUT on the extracted clamp over 30 samples, 1.306 V at slow_cold (mean +3 sigma).
    * - A VDD12 inverter through 30 fF leaves 67 mV at RFIN, so power-good never rises in test mode.
      - Blocks system_test
      - sg13_hv inverter on VDD33 into about 0.2 pF; counter saturates at 0xFFFF.
