@@ -53,16 +53,20 @@ xstack1 stack1 stack1 VSS VSS sg13_lv_nmos w=1.5u l=0.5u ad=0.51p as=0.51p pd=3.
 xshunt VOUT GATE VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.4p as=5.1p pd=24.5u ps=36.8u
 
 * VREF-free path
-* The stack holds vfree about 1.0 V below VOUT at every corner. The hv pull overcomes its
-* current-source load near 1.3 V and the inject PMOS turns the shunt on. The load is the
-* defined pull-back of free_gate. It is short and the inject PMOS narrow, so free_gate
-* recovers within microseconds after a falling VOUT has pulled it below VSS.
+* The hv pull overcomes its current-source load once vfree nears 0.5 V, and the inject PMOS
+* turns the shunt on. The load is the defined pull-back of free_gate. It is short and the
+* inject PMOS narrow, so free_gate recovers within microseconds after a falling VOUT has
+* pulled it below VSS.
+* On a fast rise the stack passes only picoamps except at ff and 70 C, so vfree follows VOUT
+* through the stack's capacitance and the leaker drags it down. The leaker is long for that
+* reason. A few femtofarads more on vfree move the trip by tenths of a volt, so rerun
+* clamp_free at the crossings after any change near vfree.
 xfree1 free1 free1 VOUT VOUT sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xfree2 free2 free2 free1 free1 sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xfree3 vfree vfree free2 free2 sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xfree_leak vfree VSS VSS VSS sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xfree_pull free_gate vfree VSS VSS sg13_hv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfree_load free_gate VSS VOUT VOUT sg13_hv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xfree_leak vfree VSS VSS VSS sg13_lv_nmos w=0.3u l=24u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xfree_pull free_gate vfree VSS VSS sg13_hv_nmos w=1.5u l=1u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xfree_load free_gate VSS VOUT VOUT sg13_hv_pmos w=0.15u l=3u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xfree_inject GATE free_gate VOUT VOUT sg13_lv_pmos w=1u l=1.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * VREF-free release on a falling VOUT

@@ -45,8 +45,8 @@ To add a group of devices, give each device a line in the `DEVICES` table (kind,
 |---|---|
 | drc | 0 errors |
 | lvs | match (netgen: circuits match uniquely) |
-| pex | 189.0 fF of wiring (`clamp.wiring_fF`), the extraction matches the schematic |
-| area | 6830.3 um2 (`clamp.area_um2`) |
+| pex | 223.6 fF of wiring (`clamp.wiring_fF`), the extraction matches the schematic |
+| area | 7616.2 um2 (`clamp.area_um2`), 201.9 um by 37.7 um, since the 24 um leaker of `clamp-free-trip-cold.md` |
 
 Signoff's own extraction serves the clamp, so `layout/extract.py` is not used for it. Magic gives each stack diode the body of its isolated p-well, which is what the schematic has (bulk on source), so LVS matches. The isolboxes' own junctions (p-well to nBuLay to substrate) are in neither netlist, because the schematic holds no isolbox.
 

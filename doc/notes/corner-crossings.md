@@ -51,3 +51,18 @@ The same command, `signoff sim doc/records/crossings.toml clamp_loop clamp_cold 
 | `clamp_free` at ff, 0 C | Trip at 1.532 V | 1.25 to 1.45 V |
 
 The cold-start case at ff, 0 C is met. The shorter free_load holds free_gate at VOUT early in the ramp, and with the latch threshold above 0.2 V the set NMOS no longer draws against keepb_p. The loop at ss, 70 C now has a unity-gain crossing at both shunt currents, and the trip at ss, 70 C is inside its window by 2 mV. The trip at ff, 0 C stays open.
+
+## Clamp cases after the VREF-free trip fix
+
+The same command with `-j 2` was run on the extraction of the cell of `clamp-free-trip-cold.md`, which has a longer leaker, a shorter free_load and a narrower free_pull.
+
+| Case | Figure | Limit |
+|---|---|---|
+| `clamp_loop` at ss, 70 C | 80.3 deg (light) and 87.9 deg (full shunt) | at least 45 deg |
+| `clamp_loop` at ff, 0 C | 85.2 deg | at least 45 deg |
+| `clamp_cold` at ss, 70 C | 6.36 nA | at most 10 nA |
+| `clamp_cold` at ff, 0 C | 2.23 nA | at most 10 nA |
+| `clamp_free` at ss, 70 C | Trip at 1.281 V | 1.25 to 1.45 V |
+| `clamp_free` at ff, 0 C | Trip at 1.376 V | 1.25 to 1.45 V |
+
+Every clamp case is met at both crossings. Before the fix the trip at ss, 70 C read 1.2498 V in a rerun of the same command, just outside its window. The cold-start current at ss, 70 C rose from 3.04 nA to 6.36 nA, because vfree sits higher with less leak. `doc/records/crossings.txt` was not rewritten, because `make crossings` was not run.
