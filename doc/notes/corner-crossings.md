@@ -15,7 +15,7 @@ These cases are listed under `corner_crossings` in `signoff/pending`, with the f
 
 | Case | Figure | Limit |
 |---|---|---|
-| `board_ramp` at ss, 0 C, high supplies | PG never rose with the earlier detector. The deck picks its ramp from the supply, so this corner ramps at the fast_hot rate of 1.63 mV/us with slow devices at 0 C. With the reworked detector (`pgood-fast-ramp.md`, third attempt) PG rises at 0.964 V, but its 30 mismatch samples spread 57 mV (one sigma) and read 0.750 to 1.095 V, mean +-3 sigma (`signoff sim doc/records/crossings.toml board_ramp --corner ss_cold_high`). The spread has not been analysed yet | 0.92 to 1.08 V |
+| `board_ramp` at ss, 0 C, high supplies | The deck picks its ramp from the supply, so this corner ramps at the fast_hot rate of 1.68 mV/us with slow devices at 0 C. PG rises at 0.955 V, and its 30 mismatch samples read 0.897 to 1.017 V, mean +-3 sigma, sigma 20 mV (`signoff sim doc/records/crossings.toml board_ramp --corner ss_cold_high --samples 30 -j 2`). PTAP rides at 0.41 of VOUT during the ramp, mostly through the gate capacitance of the comparator's input device. Holding the tap ratio makes PG late instead (1.053 V, samples to 1.124 V) and loses the 0.1 V/us row at slow_cold, so the cell was not changed (`pgood-ramp-tap-ratio.md`) | 0.92 to 1.08 V |
 | `clamp_loop` at ss, 70 C | No unity-gain crossing at either shunt current | at least 45 deg |
 | `clamp_cold` at ff, 0 C | 15.7 nA with VREF held at 0.2 V | at most 10 nA |
 | `clamp_free` at ff, 0 C and ss, 70 C | Trip at 1.550 V and 1.233 V | 1.25 to 1.45 V |
