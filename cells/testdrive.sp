@@ -18,11 +18,14 @@ xlp1 l h VDD33 VDD33 sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
 xlp2 h l VDD33 VDD33 sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
 
 * gate drivers on VDD33, u turns the pull-up on and d the pull-down
+* Each output gate is charged by a weak PMOS and discharged by a strong NMOS. The weak side
+* sets the edge at drv near 1 V/ns, so the chain is not kicked by a sub-nanosecond step, and
+* the strong side turns one output device off before the other comes on.
 xb1p hb h VDD33 VDD33 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xb1n hb h VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xb2p u hb VDD33 VDD33 sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.5p as=2.1p pd=9.4u ps=11.5u
+xb2p u hb VDD33 VDD33 sg13_hv_pmos w=0.6u l=0.5u ad=0.2p as=0.2p pd=1.9u ps=1.9u
 xb2n u hb VSS VSS sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xb3p d h VDD33 VDD33 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xb3p d h VDD33 VDD33 sg13_hv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xb3n d h VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * hold the output gates at ground with the tester rails off
