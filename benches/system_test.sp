@@ -8,16 +8,19 @@ whole circuit in test mode with the controller in the loop
 .param load1_time=6u load2_time=7.5u stop_time=9.5u
 
 * storage capacitor
-* 2 pF stands in for the 1 nF on the board, so that VOUT climbs from
-* 0.8 V past 1.0 V in about 20 clock cycles at tt and each load point is
-* short. The count and the output-resistance read work the same way at
-* 1 nF, only slower.
-.param cstore=2p
+* 4 pF stands in for the 1 nF on the board, so that VOUT climbs from
+* 0.87 V past 1.0 V in 25 to 40 clock cycles and each load point is short.
+* Do not go smaller, because a faster ramp lets the clamp's drive capacitor
+* turn the shunt on below the trip. The count and the output-resistance
+* read work the same way at 1 nF, only slower.
+.param cstore=4p
 
 * die on the wafer, trim code 15, no inductor fitted
 xdut RFIN VOUT PG ATEST VDD12 VDD33 TCK TDIO VOUT VOUT VOUT VOUT 0 vetrel
 cstore VOUT 0 {cstore}
-.ic v(VOUT)=0.8
+
+* start VOUT below the power-good fall point at every corner
+.ic v(VOUT)=0.87
 
 * prober leakage keeps the floating RF pad defined
 rprobe RFIN 0 1g

@@ -56,8 +56,17 @@ With the clamp's extraction in the deck (and the chain's extracted capacitors in
 | comparator load mirror 4 um long instead of 2 um | stops at 4.1245 us, n13 |
 | both of the last two | runs past |
 
+### Slower drive edge
+
+The test drive's output edges were slowed from about 7.5 V/ns to about 1 V/ns by narrowing the PMOS that turn the output gates on (`testdrive-edge-rate.md`). The detector and the rest of the circuit were not changed.
+
+| Run | Result at the edge |
+|---|---|
+| `signoff sim signoff/vetrel.toml system_test --corner slow_cold --out build/sim_st_sc` | runs past, whole 9.5 us |
+| `signoff sim signoff/vetrel.toml system_test --corner fast_hot --out build/sim_st_fh` | runs past, whole 9.5 us |
+
 ### Status
 
-The cause has not been found. No single device of the detector decides the failure: removing or changing one part passes in one deck and fails in the other, and only the whole cell before the rework passes in both. The failure is a Newton failure at one point of a 0.2 ns edge that moves every chain node at once, and it is tipped by small changes of the load on VOUT. Note that ngspice names the node with the largest error (n13, or n15 with trap integration), which is not necessarily the device that fails to converge. The 4 um bias switch is kept for the fast ramp (`pgood-fast-ramp.md`), but it does not cure this stop, and `system_test_count` and `system_test_rout` stay open at fast_hot.
+The stop came from the drive's 0.2 ns edge. No single device of the detector decided it: removing or changing one part passed in one deck and failed in the other, and only the whole cell before the rework passed in both, because the failure was a Newton failure at one point of an edge that moved every chain node at once and was tipped by small changes of the load on VOUT. Note that ngspice names the node with the largest error (n13, or n15 with trap integration), which is not necessarily the device that fails to converge. With the drive's edge at about 1 V/ns, the test-mode run passes the edge at every corner, and the detector keeps its 4 um bias switch (`pgood-fast-ramp.md`).
 
 The variants with the hold capacitor directly on cbias also fail `fast_ramp` at slow_cold on the rise from 0 V (PG at 0.842 V, and 0.848 V with the 125 fF capacitor, against the row's 0.92 V), because the capacitor holds cbias low while the reference starts, and the second stage overpowers the comparator as soon as it is armed.
