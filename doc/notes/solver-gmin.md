@@ -15,3 +15,5 @@ gmin = 1e-15 is set once, in `[spice] options` of `signoff/vetrel.toml`, so ever
 ## Check
 
 `signoff sim signoff/vetrel.toml startup clamp_cold clamp_free --corner slow_cold`, run once with the default gmin and once with 1e-15, printed the same figures to every digit: `startup.rise_v` 1.05569 V, `startup.early_v` 0.00945 V, `clamp_cold.imax_na` 1.1505 nA, `clamp_free.trip_v` 1.52 V. These figures rest on the MOS keepers, which gmin does not reach. `drive` at slow_cold with the real load ran to its end with gmin = 1e-15 (0.420 V at RFIN) and stopped with the default.
+
+The check was run again on the present detector and the clamp of `clamp-free-trip-cold.md`, with the clamp extracted: `signoff sim signoff/vetrel.toml startup clamp_cold clamp_free --corner slow_cold -j 1`, once as configured (gmin 1e-15) and once from a copy of the configuration with only `gmin=1e-12` changed. Both printed the same figures to every digit: `startup.rise_v` 1.01602 V, `startup.early_v` 0.000339 V, `clamp_cold.imax_na` 0.21181 nA and `clamp_free.trip_v` 1.38819 V.
