@@ -17,10 +17,13 @@ xdrive CLK EN VDD12 VDD33 RFIN 0 testdrive
 * drive edge, and gear stopped there on 'timestep too small'.
 .option method=trap
 
-* RFIN without the inductor: tank_trim at code 15 and the chain into 1 nF at 1.0 V
+* RFIN without the inductor: tank_trim at code 15 and the chain into VOUT at 1.0 V
+* Raise VOUT from 0 V before the drive starts, as only the running drive lifts it on the tester.
+* Held at 1.0 V from the operating point, it leaves RFIN at VOUT at 70 C, and the first edge then
+* forward-biases the top p-well past what the kit's isolbox model can follow.
 xtank RFIN VOUT VOUT VOUT VOUT VOUT 0 tank_trim
 xchain RFIN VOUT 0 chain
-vout VOUT 0 1.0
+vout VOUT 0 pwl(0 0 20n 1.0)
 
 .control
 set num_threads=1

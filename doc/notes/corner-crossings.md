@@ -8,6 +8,7 @@
 |---|---|---|
 | `por` at ss, 0 C, bcs passives | Release at 0.959 V of VDD12 against 0.95 V | The reset divider holds 0.57 of VDD12 instead of 0.55, so the release is 0.918 V there and 0.68 to 0.81 V at the signed-off corners |
 | `drive` at ff, 70 C, wcs passives | 'timestep too small' at `xchain.n14` with gear | The deck integrates with trap (`drive-real-load.md`) and reads 0.375 to 0.509 V over the crossings |
+| `drive` at ss, 70 C and at ff, 70 C, wcs passives | 'timestep too small' on the first drive edge, with the top stage's p-well 0.3104 V above its deep n-well | The deck raises VOUT from 0 V before the drive starts, and reads 0.353 to 0.492 V over the crossings (`drive-first-edge.md`) |
 
 ## Still open
 

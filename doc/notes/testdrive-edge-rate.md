@@ -23,3 +23,7 @@ The `drive` bench now prints the swing of `drv`, its 10 to 90% rise and fall tim
 | fast_hot | 10.03 / 1.62 | 8.65 / 1.30 | 2.27 | 2.01 | 0.456 / 0.425 |
 
 The RFIN amplitude stays above the specification's 0.3 V at every corner. With the slower edge, `signoff sim signoff/vetrel.toml system_test --corner slow_cold` and the same at fast_hot ran their whole 9.5 us with no timestep failure.
+
+## Crossings at 70 C
+
+After this change, `make crossings` recorded the `drive` bench stopping at ss 70 C and at ff 70 C with wcs passives, on the first drive edge. The slower edge is not the cause: the former pull-ups stop there too with a 0.01 ns step. The first edge forward-biased the top stage's p-well into its deep n-well past the point where the kit's `isolbox` can be integrated, because the operating point left RFIN at VOUT. The bench now raises VOUT from 0 V before the drive starts, the cell is unchanged, and the slopes above are unchanged (`drive-first-edge.md`).
