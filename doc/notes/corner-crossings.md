@@ -66,3 +66,7 @@ The same command with `-j 2` was run on the extraction of the cell of `clamp-fre
 | `clamp_free` at ff, 0 C | Trip at 1.376 V | 1.25 to 1.45 V |
 
 Every clamp case is met at both crossings. Before the fix the trip at ss, 70 C read 1.2498 V in a rerun of the same command, just outside its window. The cold-start current at ss, 70 C rose from 3.04 nA to 6.36 nA, because vfree sits higher with less leak. `doc/records/crossings.txt` was not rewritten, because `make crossings` was not run.
+
+## Clamp release after a burst at ss, 70 C
+
+`make crossings` on the merged cells reads 0.970 V for `clamp_burst` at ss, 70 C, against at least 1.0 V. Power-good falls at 1.13 V as the clamp lets go at the end of the burst, and its second stage then draws about 160 nA from VOUT. The cause and the variants that were run are in `pgood-fall-after-burst.md`. The case stays open.
