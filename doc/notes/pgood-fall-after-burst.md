@@ -53,10 +53,24 @@ Copies of the same deck with the burst or the detector edited read the following
 | xtrip_keep L 4u instead of 2u | 1.1467 | 1.1160 | holds |
 | xbias_hold 13 x 13 um instead of 26 x 26 um | 1.1467 | 1.1158 | holds |
 
-At ss and 70 C the second stage withstands a fast drop of about 50 mV but not 60 mV, and a factor of two in the pull-up or the keeper is enough on this deck. The detector variants were run on this deck only. They were not checked against the power-good rows (rise point, hysteresis, ramps, start-up and mismatch), so `cells/pgood.sp` is not changed here.
+At ss and 70 C the second stage withstands a fast drop of about 50 mV but not 60 mV, and a factor of two in the pull-up or the keeper is enough on this deck.
+
+The three detector variants were then run on copies of the nominal decks of `signoff sim signoff/vetrel.toml powergood board_hold fast_ramp --corner tt,slow_cold,fast_hot -j 2` and `signoff sim signoff/vetrel.toml startup board_ramp --corner tt,slow_cold,fast_hot -j 2`, with the detector edited in each copy. Each cell gives tt / slow_cold / fast_hot.
+
+| Figure | Limit | Present cell | xcs_p W 4u | xtrip_keep L 4u | xbias_hold 13 x 13 um |
+|---|---|---|---|---|---|
+| `powergood` rise (V) | 0.92 to 1.08 | 0.997 / 1.009 / 0.977 | 0.997 / 1.009 / 0.977 | 0.997 / 1.009 / 0.977 | 0.997 / 1.009 / 0.977 |
+| `powergood` hysteresis (mV) | at least 50 | 96.0 / 102.1 / 93.3 | 96.0 / 101.9 / 92.7 | 96.0 / 102.1 / 93.3 | 96.0 / 102.0 / 93.2 |
+| `board_hold` PG peak (mV) | at most 200 | 0.23 / 0.43 / 0.26 | 0.23 / 0.43 / 0.26 | 0.23 / 0.43 / 0.26 | 0.23 / 0.43 / 0.26 |
+| `fast_ramp` rise from 0.88 V (V) | 0.92 to 1.08 | 1.0585 / 1.0794 / 1.0430 | 1.0494 / 1.0690 / 1.0362 | 1.0587 / 1.0795 / 1.0434 | 1.0855 / 1.0948 / 1.0588 |
+| `fast_ramp` rise from 0 V (V) | at least 0.92 | 1.074 / 1.098 / 1.055 | 0.963 / 0.943 / 1.052 | 1.075 / 1.098 / 1.057 | 1.074 / 1.098 / 1.053 |
+| `startup` rise (V) | 0.92 to 1.08 | 1.0017 / 1.0160 / 0.9765 | not run | 1.0017 / 1.0163 / 0.9765 | not run |
+| `board_ramp` rise (V) | 0.92 to 1.08 | 1.0104 / 1.0117 / 0.9873 | not run | 1.0105 / 1.0131 / 0.9872 | not run |
+
+The smaller hold capacitor loses the 0.1 V/us rise at tt and slow_cold, and the wider pull-up lets PG rise 155 mV earlier from 0 V at slow_cold. The longer keeper leaves every nominal figure above within 1.4 mV and lifts the release at ss, 70 C to 1.1160 V. Its mismatch rows, the crossings of the detector's benches and the system runs were not run, so `cells/pgood.sp` is not changed here.
 
 At the other hot crossing PG holds. Copies of the decks of `signoff sim doc/records/crossings.toml clamp_burst --corner ff_hot_low,ss_cold_high,ff_cold -j 2` read a lowest PG of 1.0776 V at ff, 70 C, low supplies, and 1.1718 V at ss, 0 C, high supplies, equal to VOUT. That run reads 1.0777, 1.1718 and 1.1115 V at the three corners.
 
 ## Status
 
-The `clamp_burst` case at ss, 70 C stays open. The fix belongs in the detector's second stage or its bias hold, which must keep PG high through a fast drop of VOUT of at least 70 mV.
+The `clamp_burst` case at ss, 70 C stays open. The fix belongs in the detector's second stage, which must keep PG high through a fast drop of VOUT of at least 70 mV. A trip keeper of 0.5/4 instead of 0.5/2 is the candidate, once its mismatch and system runs are done.
