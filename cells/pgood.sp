@@ -93,7 +93,9 @@ xlow_load low div10 VOUT VOUT sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u 
 xlow_sense low PTAP VSS VSS sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * trip keeper, biased from the divider
-xtrip_keep trip CTAP VSS VSS sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 4 um long, so that the pull-up on held bias still wins when the clamp lets go of a burst
+* and VOUT drops 70 mV in 20 us.
+xtrip_keep trip CTAP VSS VSS sg13_hv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * output inverters
 * The hv NMOS with a wide lv PMOS keeps PGB at VOUT until trip is well above mid-rail, also at
