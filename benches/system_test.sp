@@ -4,8 +4,8 @@ whole circuit in test mode with the controller in the loop
 
 * tester timing
 * TCK rising edge k crosses vdd/2 at tstart + k*tper.
-.param tper=40n tstart=3u read_edge=75
-.param load1_time=6u load2_time=7.5u stop_time=9.5u
+.param tper=40n tstart=3u read_edge=175
+.param load1_time=10u load2_time=11.5u stop_time=13.5u
 
 * storage capacitor
 * 4 pF stands in for the 1 nF on the board, so that VOUT climbs from
@@ -20,7 +20,10 @@ xdut RFIN VOUT PG ATEST VDD12 VDD33 TCK TDIO VOUT VOUT VOUT VOUT 0 vetrel
 cstore VOUT 0 {cstore}
 
 * start VOUT below the power-good fall point at every corner
-.ic v(VOUT)=0.87
+* vetrel/benches/system_test.py replaces this card with the quiescent state of the
+* whole die at this VOUT, because an operating point of the whole circuit alone
+* fails at slow_cold and the run would then start from VOUT = 0.
+.ic v(VOUT)=0.92
 
 * prober leakage keeps the floating RF pad defined
 rprobe RFIN 0 1g
@@ -39,7 +42,7 @@ rtck tck_source TCK 50
 * Frame at edge 5: key, command 78 (drive, buffer, mux on VOUT, count).
 * Frame at edge read_edge: key, command 80 (read), sent while the first
 * load point settles, because the count is frozen once PG has risen.
-* Regenerate with: python3 scripts/system_test_pattern.py 5:78 75:80
+* Regenerate with: python3 scripts/system_test_pattern.py 5:78 175:80
 vtdio tdio_source 0 pwl(
 + 0 0
 + {tstart+4.5*tper} 0
@@ -66,26 +69,26 @@ vtdio tdio_source 0 pwl(
 + {tstart+21.5*tper+1n} {vdd}
 + {tstart+25.5*tper} {vdd}
 + {tstart+25.5*tper+1n} 0
-+ {tstart+74.5*tper} 0
-+ {tstart+74.5*tper+1n} {vdd}
-+ {tstart+75.5*tper} {vdd}
-+ {tstart+75.5*tper+1n} 0
-+ {tstart+76.5*tper} 0
-+ {tstart+76.5*tper+1n} {vdd}
-+ {tstart+77.5*tper} {vdd}
-+ {tstart+77.5*tper+1n} 0
-+ {tstart+79.5*tper} 0
-+ {tstart+79.5*tper+1n} {vdd}
-+ {tstart+80.5*tper} {vdd}
-+ {tstart+80.5*tper+1n} 0
-+ {tstart+81.5*tper} 0
-+ {tstart+81.5*tper+1n} {vdd}
-+ {tstart+84.5*tper} {vdd}
-+ {tstart+84.5*tper+1n} 0
-+ {tstart+88.5*tper} 0
-+ {tstart+88.5*tper+1n} {vdd}
-+ {tstart+91.5*tper} {vdd}
-+ {tstart+91.5*tper+1n} 0
++ {tstart+174.5*tper} 0
++ {tstart+174.5*tper+1n} {vdd}
++ {tstart+175.5*tper} {vdd}
++ {tstart+175.5*tper+1n} 0
++ {tstart+176.5*tper} 0
++ {tstart+176.5*tper+1n} {vdd}
++ {tstart+177.5*tper} {vdd}
++ {tstart+177.5*tper+1n} 0
++ {tstart+179.5*tper} 0
++ {tstart+179.5*tper+1n} {vdd}
++ {tstart+180.5*tper} {vdd}
++ {tstart+180.5*tper+1n} 0
++ {tstart+181.5*tper} 0
++ {tstart+181.5*tper+1n} {vdd}
++ {tstart+184.5*tper} {vdd}
++ {tstart+184.5*tper+1n} 0
++ {tstart+188.5*tper} 0
++ {tstart+188.5*tper+1n} {vdd}
++ {tstart+191.5*tper} {vdd}
++ {tstart+191.5*tper+1n} 0
 + )
 
 * tester pin electronics on TDIO
@@ -122,9 +125,9 @@ run
 * fixed tester levels and times
 let tper = 40n
 let tstart = 3u
-let read_edge = 75
-let load1_end = 7.5u
-let load2_end = 9.5u
+let read_edge = 175
+let load1_end = 11.5u
+let load2_end = 13.5u
 let threshold = 0.5 * vecmax(v(TCK))
 let fault = 0
 
