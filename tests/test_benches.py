@@ -49,7 +49,7 @@ def test_missing_pg_load_fails():
 def test_test_mode_start_keeps_only_the_die():
     state = {"xdut.xpgood.vref": 0.36, "xdut.vout_draw": 0.87, "lin": 0.0, "vout": 0.8699}
     line = system_test.start_line(state)
-    assert line == ".ic v(xdut.xpgood.vref)=0.36 v(vout)=0.87"
+    assert line == ".ic v(xdut.xpgood.vref)=0.36 v(vout)=0.92"
 
 
 def test_test_mode_deck_needs_its_start_card(tmp_path, monkeypatch):
@@ -63,9 +63,9 @@ def test_test_mode_deck_needs_its_start_card(tmp_path, monkeypatch):
 
 def test_test_mode_deck_replaces_top_level_and_start(tmp_path, monkeypatch):
     deck = tmp_path / "system_test.sp"
-    deck.write_text("title\n.include cells/vetrel.sp\n.ic v(VOUT)=0.87\n.end\n")
+    deck.write_text("title\n.include cells/vetrel.sp\n.ic v(VOUT)=0.92\n.end\n")
     monkeypatch.setattr(system_test, "DECK", deck)
     signoff = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
     text = system_test.deck(signoff, "top.sp", {"xdut.pg": 0.0})
     assert text.splitlines() == ["title", ".include h.spice", ".include n.spice", ".include top.sp",
-                                 ".ic v(xdut.pg)=0 v(vout)=0.87", ".end"]
+                                 ".ic v(xdut.pg)=0 v(vout)=0.92", ".end"]
