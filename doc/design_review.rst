@@ -119,7 +119,7 @@ One reader went through the built cells, benches and pending list, with block ru
    * - 16. The power-good comparator (0.4 nA) switched 0.3 to 1 ms late, so at the board's -18 dBm ramp PG rose up to 55 mV late.
      - Breaks PG on the board
      - A 1 pF capacitor turns dVOUT/dt into bias for the comparator, so the late part stays near a fixed amount (``doc/notes/pgood-board-rate.md``).
-     - ``board_ramp`` rows ``powergood_board_rise`` and ``powergood_board_rise_mismatch`` at every corner. ``system_normal`` and the ``system_test`` rows stay open (``signoff/pending``).
+     - ``board_ramp`` rows ``powergood_board_rise`` and ``powergood_board_rise_mismatch`` at every corner. ``system_normal`` stays open at slow_cold (``signoff/pending``).
    * - 17. At -6 dBm the pad's ESD diode to VSS forward-biases on every cycle and injects substrate current that ngspice can't show.
      - Risk to nanoamp nodes in silicon
      - The drawn chain sits inside a grounded guard ring, and the drawn clamp inside another, with a ring of its own around the shunt.
@@ -168,3 +168,19 @@ One reader went through the built cells, benches and pending list, with block ru
      - False miss of the clamp's block row
      - The deck reads at 60 ms and fails unless the current has settled (``doc/notes/clamp-layout.md``).
      - ``clamp_shunt_current`` in ``signoff/clamp.toml``.
+   * - The VREF-free path tripped at 1.550 V with fast MOS at 0 C and at 1.233 V with slow MOS at 70 C, because a few femtofarads on vfree move the trip by tenths of a volt.
+     - Misses ``clamp_vref_free`` at a crossing
+     - Longer leaker, shorter load on the inject gate and a narrower pull (``doc/notes/clamp-free-trip-cold.md``).
+     - ``clamp_free`` in ``make crossings`` and at every corner.
+   * - With slow MOS at 70 C, power-good fell at 1.13 V as the clamp let go of a burst, and its second stage then drew 160 nA until VOUT was 0.97 V.
+     - Brown-out after every burst at a crossing
+     - The trip keeper is 4 um long instead of 2 um, so the pull-up on held bias still wins (``doc/notes/pgood-fall-after-burst.md``).
+     - ``clamp_burst`` in ``make crossings`` and at every corner.
+   * - With VOUT held at 1.0 V from the operating point, RFIN rested at VOUT at 70 C, and the first drive edge forward-biased the top stage's p-well past what the kit's isolbox model can follow.
+     - Bench stops at a crossing
+     - The drive bench raises VOUT from 0 V before the drive starts, as on the tester (``doc/notes/drive-first-edge.md``).
+     - ``drive`` in ``make crossings``, with ``doc/records/isolbox_forward.sp`` for the model's limit.
+   * - The whole-circuit operating point fails at slow_cold, so the test-mode run started from VOUT at 3 mV instead of 0.87 V and stopped on the first drive edge.
+     - No test-mode figure at slow_cold
+     - ``system_test`` starts every node from a quiescent run of the whole die, and reads the count at edge 175 (``doc/notes/system-test-start.md``).
+     - ``system_test`` rows ``system_test_count`` and ``system_test_rout`` at every corner.

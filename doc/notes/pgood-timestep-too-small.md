@@ -65,8 +65,10 @@ The test drive's output edges were slowed from about 7.5 V/ns to about 1 V/ns by
 | `signoff sim signoff/vetrel.toml system_test --corner slow_cold --out build/sim_st_sc` | runs past, whole 9.5 us |
 | `signoff sim signoff/vetrel.toml system_test --corner fast_hot --out build/sim_st_fh` | runs past, whole 9.5 us |
 
+The slow_cold run above started from VOUT near 0 V, because the operating point of the whole circuit fails at slow_cold and ngspice's transient operating point drops the `.ic` card. The stop at slow_cold and its cure are in `system-test-start.md`.
+
 ### Status
 
-The stop came from the drive's 0.2 ns edge. No single device of the detector decided it: removing or changing one part passed in one deck and failed in the other, and only the whole cell before the rework passed in both, because the failure was a Newton failure at one point of an edge that moved every chain node at once and was tipped by small changes of the load on VOUT. Note that ngspice names the node with the largest error (n13, or n15 with trap integration), which is not necessarily the device that fails to converge. With the drive's edge at about 1 V/ns, the test-mode run passes the edge at every corner, and the detector keeps its 4 um bias switch (`pgood-fast-ramp.md`).
+The stops at the first drive edge came from the kit's isolbox model, which ngspice can't integrate past about 0.31 to 0.38 V of forward bias of a stage's p-well against its deep n-well (`drive-first-edge.md`). The edge reaches that bias when it lifts the odd chain nodes above VOUT, which happens when the run starts from a wrong state, such as VOUT near 0 V after a failed operating point (`system-test-start.md`). That is why no single device of the detector decided the failure, and why small changes of the load on VOUT tipped it. Note that ngspice names the node with the largest error (n13, or n15 with trap integration), which is not necessarily the device that fails to converge. The test-mode run now starts from a quiescent state and passes the edge at every corner, the drive keeps its edge of about 1 V/ns, and the detector keeps its 4 um bias switch (`pgood-fast-ramp.md`).
 
 The variants with the hold capacitor directly on cbias also fail `fast_ramp` at slow_cold on the rise from 0 V (PG at 0.842 V, and 0.848 V with the 125 fF capacitor, against the row's 0.92 V), because the capacitor holds cbias low while the reference starts, and the second stage overpowers the comparator as soon as it is armed.

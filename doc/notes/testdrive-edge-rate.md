@@ -22,7 +22,7 @@ The `drive` bench now prints the swing of `drv`, its 10 to 90% rise and fall tim
 | slow_cold | 5.21 / 0.78 | 4.59 / 0.92 | 3.25 | 2.30 | 0.425 / 0.407 |
 | fast_hot | 10.03 / 1.62 | 8.65 / 1.30 | 2.27 | 2.01 | 0.456 / 0.425 |
 
-The RFIN amplitude stays above the specification's 0.3 V at every corner. With the slower edge, `signoff sim signoff/vetrel.toml system_test --corner slow_cold` and the same at fast_hot ran their whole 9.5 us with no timestep failure.
+The RFIN amplitude stays above the specification's 0.3 V at every corner. With the slower edge, `signoff sim signoff/vetrel.toml system_test --corner slow_cold` and the same at fast_hot ran their whole 9.5 us with no timestep failure. The slow_cold run, though, started from VOUT near 0 V, because its operating point had failed, and a later run with the present clamp stopped again (`system-test-start.md`).
 
 ## Crossings at 70 C
 
