@@ -32,3 +32,7 @@ With the fix, the same runs read:
 | fast_hot | 0.978 | 0.990 | 12 |
 
 Note that `powergood` at its 3 mV/ms ramp also reads a few millivolts of delay, so the late part is slightly understated.
+
+## Rates of the present chain
+
+`board_ramp` and `board_hold` still take their rates from the first cut's net currents (607, 110 and 1634 nA). The extracted chain delivers 481, 76 and 1464 nA at VOUT = 1.0 V in the clean-clone CI run of 3c20753, so on the board VOUT passes 1.0 V 1.1 to 1.4 times slower than in these benches. The benches were not rerun at the lower rates. In that run `board_ramp` read 1.011, 1.013 and 0.987 V, within 14 mV of the static `powergood` rise at each corner.
