@@ -74,7 +74,7 @@ Every figure below is on the extraction of the new cell. The clamp rows come fro
 | `clamp_shunt_current` (uA) | at least 60 | 1350.8 | 1120.3 | 1503.1 |
 | `idle_current`, detector and clamp (nA) | at most 20 | 3.11 | | |
 
-Both settling rows read a slope between -0.0006 and 0 mV/us. `clamp_step34_catch` stays open as before.
+Both settling rows read a slope between -0.0006 and 0 mV/us. `clamp_step34_catch` stays open as before. The light-shunt phase margin at fast_hot fell from 87.0 deg (clean-clone CI run of ffd2471) to 53.7 deg with this change, and reads 53.6 deg at ff, 70 C with wcs passives in `make crossings`. It still meets the 45 deg row, and its cause was not looked into.
 
 The crossings come from `signoff sim doc/records/crossings.toml clamp_loop clamp_cold clamp_free --corner ss_hot,ff_cold -j 2`.
 
