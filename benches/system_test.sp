@@ -6,10 +6,15 @@ whole circuit in test mode with the controller in the loop
 * TCK rising edge k crosses vdd/2 at tstart + k*tper.
 .param tper=40n tstart=3u read_edge=175
 .param load1_time=10u load2_time=11.5u stop_time=13.5u
+.csparam tper={tper}
+.csparam tstart={tstart}
+.csparam read_edge={read_edge}
+.csparam load1_end={load2_time}
+.csparam load2_end={stop_time}
 
 * storage capacitor
 * 4 pF stands in for the 1 nF on the board, so that VOUT climbs from
-* 0.87 V past 1.0 V in 25 to 40 clock cycles and each load point is short.
+* 0.92 V past 1.0 V in 25 to 140 clock cycles and each load point is short.
 * Do not go smaller, because a faster ramp lets the clamp's drive capacitor
 * turn the shunt on below the trip. The count and the output-resistance
 * read work the same way at 1 nF, only slower.
@@ -122,12 +127,7 @@ set num_threads=1
 save v(VOUT) v(PG) v(ATEST) v(TCK) v(TDIO) i(vforce)
 run
 
-* fixed tester levels and times
-let tper = 40n
-let tstart = 3u
-let read_edge = 175
-let load1_end = 11.5u
-let load2_end = 13.5u
+* tester threshold
 let threshold = 0.5 * vecmax(v(TCK))
 let fault = 0
 

@@ -8,7 +8,7 @@ START_VOLTS = 0.92
 CODE = 15
 DECK = decks.ROOT / "benches" / "system_test.sp"
 CONTROLLER = decks.ROOT / "build" / "rtl" / "test_controller.vvp"
-START_LINE = ".ic v(VOUT)=0.92"
+START_LINE = f".ic v(VOUT)={START_VOLTS:g}"
 TOP_LINE = ".include cells/vetrel.sp"
 FIGURES = ["count_error_cycles", "rout_error_pct", "rout_mohm"]
 
@@ -21,7 +21,10 @@ def test_top_level(folder):
     if not link.exists():
         os.symlink(CONTROLLER, link)
     logic = (decks.ROOT / "cells" / "test_logic.sp").read_text()
-    logic = logic.replace("$ROOT/build/rtl/test_controller.vvp", "./controller.vvp")
+    built = f"$ROOT/{CONTROLLER.relative_to(decks.ROOT)}"
+    if built not in logic:
+        raise ValueError(f"test_logic.sp does not load the controller from {built}")
+    logic = logic.replace(built, f"./{link.name}")
     top = [line for line in (decks.ROOT / "cells" / "vetrel.sp").read_text().splitlines()
            if not line.lower().startswith(".include")]
     path = folder / "vetrel_test.sp"
