@@ -59,7 +59,7 @@ The chain and the clamp are drawn, and every bench that uses either of them simu
 | Whole circuit, normal mode, PG rise (V) | 0.92 to 1.08 | 1.066 | no value | 1.064 | extracted chain and clamp | missed at slow_cold, open |
 | Whole circuit, test mode, count error (cycles) and output resistance error (%) | 2 cycles, 5% | 0, 0.16 | 1, 2.80 | 0, 0.41 | extracted chain and clamp | met |
 
-A blank cell means that the row is judged at tt only, or, for a row over 30 mismatch samples, that the worst corner is the one shown. At slow_cold PG does not rise within the normal-mode run (`doc/notes/system-pg-delay.md`).
+A blank cell means that the row is judged at tt only, or, for a row over 30 mismatch samples, that the worst corner is the one shown. At slow_cold PG does not rise within the normal-mode run (`doc/notes/system-pg-delay.md`). At slow_cold on a VOUT ramp of 1.68 mV/us (an input stronger than -18 dBm on 1 nF), power-good rises early: its 30 samples read 0.900 to 1.025 V (mean +-3 sigma), below the specification's 0.92 V, and the case is open in `signoff/pending`.
 
 `system` charges a storage capacitor scaled to 0.5 to 6.5 pF, so that VOUT ramps at about 0.1 V/us, hundreds of times faster than on the board's 1 nF, and loads PG with the board's 2 pF scaled by the same ratio. The detector's rise at that rate is the 0.1 V/us row, and the board's own ramp is covered by the board-rate rows. In test mode (`system_test`) a quiescent run first brings the die up on VOUT alone to 0.92 V, because an operating point of the whole circuit fails at slow_cold (`doc/notes/system-test-start.md`). The tester then clocks TCK at 25 MHz and the drive charges 4 pF on VOUT, so that PG rises 33, 135 and 25 clocks after the count command at tt, slow_cold and fast_hot. The count is the charge time of the capacitance on VOUT, so on the board it grows with the ratio of that capacitance: the 1 nF storage capacitor there, against the 4 pF of the run plus about 4 pF that the detector's held bias draws while VOUT ramps. The output resistance is read from two settled load points, so it does not depend on the capacitor. Both drawn blocks have zero DRC errors. The clamp matches its schematic in signoff's LVS (`doc/notes/clamp-layout.md`). signoff's LVS can't read the kit's isolbox of the chain, so the match of the project's extraction against the schematic stands in for it and catches the planted missing well tie (`doc/notes/chain-layout.md`). `signoff/pending` lists every open row with its reason, and `doc/notes/` explains each design failure met so far.
 

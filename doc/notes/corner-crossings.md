@@ -22,6 +22,6 @@ This case is listed under `corner_crossings` in `signoff/pending`.
 
 | Case | Figure | Limit |
 |---|---|---|
-| `board_ramp` at ss, 0 C, high supplies | The deck picks its ramp from the supply, so this corner ramps at the fast_hot rate of 1.68 mV/us with slow devices at 0 C. PG rises at 0.961 V, and its 30 mismatch samples read 0.900 to 1.025 V, mean +-3 sigma, sigma 21 mV (`signoff sim doc/records/crossings.toml board_ramp --corner ss_cold_high --samples 30 -j 2`). PTAP rides at 0.41 of VOUT during the ramp, mostly through the gate capacitance of the comparator's input device. Holding the tap ratio makes PG late instead (1.053 V, samples to 1.124 V) and loses the 0.1 V/us row at slow_cold, so the cell was not changed for it (`pgood-ramp-tap-ratio.md`) | 0.92 to 1.08 V |
+| `board_ramp` at ss, 0 C, which is the slow_cold detector because the supplies are off in normal mode | The detector runs from VOUT alone, and the deck takes only its ramp from the supply, so this corner is the slow_cold detector on the fast_hot ramp of 1.68 mV/us, an input stronger than -18 dBm on 1 nF. PG rises at 0.961 V, and its 30 mismatch samples read 0.900 to 1.025 V, mean +-3 sigma, sigma 21 mV (`signoff sim doc/records/crossings.toml board_ramp --corner ss_cold_high --samples 30 -j 2`). PTAP rides at 0.41 of VOUT during the ramp, mostly through the gate capacitance of the comparator's input device. Holding the tap ratio makes PG late instead (1.053 V, samples to 1.124 V) and loses the 0.1 V/us row at slow_cold, so the cell was not changed for it (`pgood-ramp-tap-ratio.md`) | 0.92 to 1.08 V |
 
 `idle` reads 41.7 nA at ff, 70 C (pgood 26.7 nA, clamp 15.1 nA) and 4.9 to 10.2 nA at the other crossings. The row holds at typical only, where it reads 3.1 nA, and the draw grows at the fast and hot corners because both blocks take their bias from leakage-based references.
