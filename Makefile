@@ -9,7 +9,7 @@ SIGNOFF_CONFIG := signoff/vetrel.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup test layout layout-png signoff check sweep-vout crossings vout-mismatch clean
+.PHONY: all setup test layout layout-png signoff check sweep-vout chain-6dbm crossings vout-mismatch clean
 
 all: rtl
 
@@ -49,6 +49,15 @@ sweep-vout: all
 	signoff sim $(SIGNOFF_CONFIG) vout_sweep --corner tt --out build/vout_sweep
 	{ echo "Written by make sweep-vout: schematic, tt, -18 dBm, trim straps on VOUT"; \
 	  grep -v " run " build/vout_sweep/spec/vout_sweep/tt/command.log; } > doc/records/vout_sweep.txt
+
+# Recorded, not in CI: the chain's current into a held VOUT at -6 dBm, which cold_start takes as its source
+# Below 1.1 V the held runs at slow_cold stop on 'timestep too small' at RFIN.
+chain-6dbm: all layout
+	VETREL_SWEEP_DBM=-6 VETREL_SWEEP_VOLTS=1.1,1.2,1.3,1.4,1.5,1.6 VETREL_WORKERS=2 \
+	  signoff sim $(SIGNOFF_CONFIG) vout_sweep --corner tt,slow_cold,fast_hot -j 3 --out build/chain_6dbm
+	{ echo "Written by make chain-6dbm: extracted chain and clamp, -6 dBm, trim straps on VOUT"; \
+	  for corner in tt slow_cold fast_hot; do echo "corner $$corner"; \
+	    grep -v " run " build/chain_6dbm/spec/vout_sweep/$$corner/command.log; done; } > doc/records/chain_6dbm.txt
 
 # Recorded, not in CI: the block benches at the corner crossings
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ff_passives_wcs,ss_passives_bcs

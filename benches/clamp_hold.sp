@@ -2,8 +2,8 @@ shunt clamp current with VOUT held at 1.30 V
 
 * supply, a ramp to 1.30 V behind 1 ohm
 * The ramp clears the reference-valid latch as a VOUT power-up does. The detector sets it again
-* about 8 ms after VREF is up at ss 0 C, and the amplifier's picoamp tail then needs about 20 ms
-* more to slew drive, so the current is read at 60 ms and must have settled by then.
+* within about 0.1 ms of VREF at ss 0 C, and the amplifier's picoamp tail then needs tens of
+* milliseconds to slew drive, so the current is read at 60 ms and must have settled by then.
 vsource supply 0 pwl(0 0 100u 1.30)
 rsource supply vout 1
 

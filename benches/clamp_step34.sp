@@ -2,8 +2,9 @@ shunt clamp catching a 34 uA step from its own regulation level, the chain near 
 
 * chain, a current-limited source with a 34 uA step
 * VOUT comes up from 0 V on 400 nA, as on the board, and the clamp finds its own level. At
-* slow_cold the reference-valid latch sets about 20 ms into the run and drive then needs
-* about 15 ms to slew to regulation, so the step waits until 45 ms.
+* slow_cold the reference-valid latch sets while VOUT is still near 0.6 V, the amplifier's
+* picoamp tail slews drive up behind VOUT, and VOUT is within 1 mV of its level only after about
+* 19 ms, so the step waits until 45 ms.
 ichain 0 vout dc 0 pwl(0 0 10u 400n 45m 400n 45.0001m 34.4u)
 rchain vout 0 1g
 

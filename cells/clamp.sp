@@ -2,14 +2,20 @@
 .subckt clamp VOUT VREF CTAP GATE VSS
 
 * reference detector
-* A copy of the reference current is compared with the off-state leakage of a matched hv
-* device with 3500 times its W/L, so sense rises once VREF passes 0.21 to 0.25 V (ss 0 C) to 0.31 V
-* (ff 70 C), above the 0.2 V of a reference that has not started. At ss 0 C the set takes about
-* 20 ms after VREF settles.
-xdet_in det_mirror VREF VSS VSS sg13_hv_nmos w=0.3u l=6u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xdet_diode det_mirror det_mirror VOUT VOUT sg13_hv_pmos w=0.6u l=2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
-xdet_mirror sense det_mirror VOUT VOUT sg13_hv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xdet_sink sense VSS VSS VSS sg13_hv_nmos w=88u l=0.5u ad=30p as=30p pd=178.8u ps=178.8u
+* A copy of the reference current, from an hv NMOS on VREF, is compared on sense with the
+* off-state leakage of an lv NMOS. The lv sink leaks enough from a small device that sense
+* carries only a few femtofarads, so the latch sets within about 20 us of VREF passing the
+* threshold at ss 0 C, while a -6 dBm start still ramps VOUT and the drive capacitor holds
+* drive below it. The two thresholds don't cancel, so sense rises once VREF passes 0.25 to
+* 0.30 V over five corners (DC sweep of the detector alone), above the 0.2 V of a reference
+* that has not started. The input is 4.5 um wide for the set time and no wider, because its
+* copy draws about 19 nA at ff 70 C while the latch is clear. Once ok is high the enable
+* PMOS turns the detector off, after keepb_n holds okb low, so the set latch draws nothing for it.
+xdet_en det_supply ok VOUT VOUT sg13_hv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xdet_in det_mirror VREF VSS VSS sg13_hv_nmos w=4.5u l=2u ad=1.53p as=1.53p pd=9.68u ps=9.68u
+xdet_diode det_mirror det_mirror det_supply VOUT sg13_hv_pmos w=0.6u l=2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
+xdet_mirror sense det_mirror det_supply VOUT sg13_hv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xdet_sink sense VSS VSS VSS sg13_lv_nmos w=0.45u l=3u ad=0.15p as=0.15p pd=1.58u ps=1.58u
 
 * reference-valid latch
 * Only a VOUT power-up clears it. The leaky lv pull-down and weak hv pull-up on ok make it
@@ -61,6 +67,9 @@ xshunt VOUT GATE VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.4p as=5.1p pd=24.5
 * through the stack's capacitance and the leaker drags it down. The leaker is long for that
 * reason. A few femtofarads more on vfree move the trip by tenths of a volt, so rerun
 * clamp_free at the crossings after any change near vfree.
+* At a standstill the leakers (fall_pull more than free_leak) bring vfree down within
+* milliseconds, and the path then holds VOUT near 1.50 V at ss 0 C, 1.44 V at tt and 1.32 V at
+* ff 70 C, until the reference-valid latch has set.
 xfree1 free1 free1 VOUT VOUT sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xfree2 free2 free2 free1 free1 sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xfree3 vfree vfree free2 free2 sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u

@@ -15,10 +15,11 @@ VIAS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("me
 # kind, w, l, fingers, strip nets, gate nets
 DEVICES = {
     # reference detector
-    "det_in": ("nmosHV", 0.3, 6.0, 1, "VSS det_mirror", "VREF"),
-    "det_diode": ("pmosHV", 0.6, 2.0, 1, "VOUT det_mirror", "det_mirror"),
-    "det_mirror": ("pmosHV", 0.3, 2.0, 1, "VOUT sense", "det_mirror"),
-    "det_sink": ("nmosHV", 88.0, 0.5, 16, "VSS sense VSS sense VSS sense VSS sense VSS sense VSS sense VSS sense VSS sense VSS", "VSS"),
+    "det_in": ("nmosHV", 4.5, 2.0, 1, "VSS det_mirror", "VREF"),
+    "det_en": ("pmosHV", 0.3, 0.5, 1, "VOUT det_supply", "ok"),
+    "det_diode": ("pmosHV", 0.6, 2.0, 1, "det_supply det_mirror", "det_mirror"),
+    "det_mirror": ("pmosHV", 0.3, 2.0, 1, "det_supply sense", "det_mirror"),
+    "det_sink": ("nmos", 0.45, 3.0, 1, "VSS sense", "VSS"),
     # reference-valid latch
     "set": ("nmos", 0.3, 0.5, 1, "VSS okb", "sense"),
     "keepb_p": ("pmos", 0.15, 40.0, 1, "okb VOUT", "ok"),
@@ -66,7 +67,7 @@ WIDE = {"VOUT": 0.8, "VSS": 0.8}
 # so that they follow a fast rise as in the schematic. The shield is a grounded line, and drive lies
 # beside it so that a VOUT step does not lift it.
 TRACKS = ["VSS", "sense", "shield", "drive", "ok", "fall", "GATE", "stack1", "stack2", "stack3", "VREF", "CTAP", "asource",
-          "adiode", "det_mirror", "okb", "VOUT", "free_gate", "free1", "vfree", "free2"]
+          "adiode", "det_supply", "det_mirror", "okb", "VOUT", "free_gate", "free1", "vfree", "free2"]
 TAP_WIDTH = 0.6
 RING_WIDTH = 1.0
 
@@ -278,7 +279,7 @@ def latch():
 
 
 def detector():
-    top_row.add("det_diode", "det_mirror")
+    top_row.add("det_en", "det_diode", "det_mirror")
     bottom_row.add("det_sink", "det_in")
 
 
@@ -290,11 +291,17 @@ if sorted(placed) != sorted(DEVICES):
     raise SystemExit(f"clamp.py: devices placed and listed differ: {' '.join(sorted(set(placed) ^ set(DEVICES)))}")
 
 # place each row left to right, with wider gaps between oxides and between wells
-for row in (top_row, bottom_row):
+# A top-row device named in ALIGN starts no further left than its bottom-row partner, so that the
+# detector's mirror sits above the sink and the set device and sense stays a short track.
+ALIGN = {"det_en": "set"}
+for row in (bottom_row, top_row):
     x = 0.0
     previous = None
     for device in row.devices:
         device.thick = DEVICES[device.name][0].endswith("HV")
+        if device.name in ALIGN:
+            partner = next(d for d in bottom_row.devices if d.name == ALIGN[device.name])
+            x = max(x, partner.x + partner.left + device.left - (GAP if previous else 0.0))
         if previous:
             if device.role != "plain" or previous.role != "plain":
                 x += WELL_GAP

@@ -56,3 +56,15 @@ def test_current_at_known_answer():
 def test_current_before_start_fails():
     with pytest.raises(ValueError, match="starts after"):
         raw.current_at(RAW, "vhold", -1.0)
+
+
+def test_columns_known_answer():
+    found = raw.columns(RAW)
+    assert found["time"] == [0.0, 1e-3]
+    assert found["v(xdut.vref)"] == [0.0, pytest.approx(0.355)]
+    assert found["vhold#branch"] == [1e-9, -2e-9]
+
+
+def test_columns_of_a_cut_file_fail():
+    with pytest.raises(ValueError):
+        raw.columns(RAW.rsplit("\n", 3)[0])

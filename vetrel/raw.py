@@ -64,3 +64,11 @@ def current_at(text, source, time):
     if found is None:
         raise ValueError(f"the raw file starts after {time} s")
     return found
+
+
+def columns(text):
+    """Every variable of an ASCII raw file as a list of values over time, keyed by its name as written."""
+    variables, body = table(text)
+    count = len(variables)
+    return {name: [float(body[point + index].split()[-1]) for point in range(0, len(body), count)]
+            for index, (_, name, _) in enumerate(variables)}
