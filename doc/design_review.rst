@@ -33,7 +33,7 @@ First review
    * - A VREF 3.5% high moves the clamp's 200 uA point above 1.32 V.
      - Blocks overvoltage_vout
      - Regulation at 1.20 V nominal, full current by 1.27 V.
-     - ``overvoltage`` at every corner; ``make vout-mismatch`` records the clamped VOUT on the extracted clamp over 30 samples, 1.306 V at slow_cold (mean +3 sigma).
+     - ``overvoltage`` at every corner; ``make vout-mismatch`` records the clamped VOUT on the extracted clamp over 30 samples, 1.300 V at slow_cold (mean +3 sigma).
    * - A VDD12 inverter through 30 fF leaves 67 mV at RFIN, so power-good never rises in test mode.
      - Blocks system_test
      - sg13_hv inverter on VDD33 into about 0.2 pF; counter saturates at 0xFFFF.
@@ -180,6 +180,10 @@ One reader went through the built cells, benches and pending list, with block ru
      - Bench stops at a crossing
      - The drive bench raises VOUT from 0 V before the drive starts, as on the tester (``doc/notes/drive-first-edge.md``).
      - ``drive`` in ``make crossings``, with ``doc/records/isolbox_forward.sp`` for the model's limit.
+   * - After a -6 dBm cold start at slow_cold, VOUT stayed near 1.50 V for 16 ms until the latch set.
+     - Over-stress of sg13_lv devices
+     - Small lv sink in the detector (``doc/notes/clamp-cold-start-plateau.md``).
+     - ``cold_start`` at every corner.
    * - The whole-circuit operating point fails at slow_cold, so the test-mode run started from VOUT at 3 mV instead of 0.87 V and stopped on the first drive edge.
      - No test-mode figure at slow_cold
      - ``system_test`` starts every node from a quiescent run of the whole die, and reads the count at edge 175 (``doc/notes/system-test-start.md``).

@@ -1,28 +1,63 @@
 # VOUT near 1.50 V after a -6 dBm cold start at slow_cold
 
-## What fails
+## What failed
 
-`cold_start` (`vetrel/benches/cold_start.py`) charges the board's 1 nF from VOUT = 0 V with the chain's -6 dBm current at each corner, a current source set from the held-VOUT runs of `make chain-6dbm` (`doc/records/chain_6dbm.txt`). The detector and the extracted clamp run as on the board, with a 1 Gohm load. The run lasts 40 ms, so that the clamp's reference-valid latch sets and VOUT settles, and it reads the largest voltage across any terminal pair of the sg13_lv devices of the detector and the clamp. The rows are `cold_start_stress` (at most 1.5 V) and `cold_start_settled` (VOUT at 40 ms, at most 1.32 V).
+`cold_start` (`vetrel/benches/cold_start.py`) charges the board's 1 nF from VOUT = 0 V with the chain's -6 dBm current at each corner, a current source set from the held-VOUT runs of `make chain-6dbm` (`doc/records/chain_6dbm.txt`, 24.7 to 23.9 uA from 1.1 to 1.6 V at slow_cold). The detector and the extracted clamp run as on the board, with a 1 Gohm load. The run lasts 40 ms, so that the clamp's reference-valid latch sets and VOUT settles, and it reads the largest voltage across any terminal pair of the sg13_lv devices of the detector and the clamp. The rows are `cold_start_stress` (at most 1.5 V) and `cold_start_settled` (VOUT at 40 ms, at most 1.32 V).
 
-COLD_START_TABLE
+On the clamp before this change, copies of the decks of `signoff sim signoff/vetrel.toml cold_start --corner tt,slow_cold,fast_hot` with that clamp's extraction read:
 
-At slow_cold VOUT reaches 1.36 V within 60 us, where the VREF-free path catches the fast rise. It then creeps up, to 1.40 V at 1 ms, 1.48 V at 3 ms and 1.50 V at 7.5 ms, and holds there until the latch sets. Once it has set, the amplifier slews drive down on its picoamp tail for about 4 ms before VOUT falls, and VOUT settles at 1.2255 V. The worst pair is the drain of `xin_tap` (drive) to its bulk: drive stays about 10 mV above VOUT as VOUT turns down. The bench has no RF, so the tank's trim switches, whose drains swing a few millivolts below VSS at -6 dBm, are not among the watched pairs; at VOUT = 1.503 V they would add about 8 mV.
+| Corner | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Latch set (ms) | 0.83 | 16.36 | 0.046 |
+| Peak VOUT (V) | 1.4469 | 1.5035 | 1.3515 |
+| Largest sg13_lv pair (V) | 1.4566 | 1.5146 | 1.3594 |
+| Time above 1.32 V (ms) | 1.33 | 24.2 | 0.03 |
+| VOUT at 40 ms (V) | 1.2114 | 1.2255 | 1.1885 |
+
+At slow_cold VOUT reached 1.36 V within 60 us, where the VREF-free path caught the fast rise, then crept to 1.40 V at 1 ms, 1.48 V at 3 ms and 1.50 V at 7.5 ms, and held there until the latch set. The worst pair was the drain of `xin_tap` (drive) to its bulk, about 10 mV above VOUT as VOUT turned down. The bench has no RF, so the tank's trim switches, whose drains swing a few millivolts below VSS at -6 dBm, are not among the watched pairs.
 
 ## Cause
 
-Two time scales meet at slow_cold.
+Two time scales met at slow_cold.
 
-- The latch sets about 16 ms after the start. VREF has settled within 0.1 ms, but `sense` rises at about 20 mV/ms: the detector compares a copy of the reference current in an hv NMOS with the off-state leakage of an hv NMOS 3500 times its W/L, and at ss and 0 C both are picoamps or less, while the sink's own 88 um of drain holds most of the capacitance on `sense` (`clamp-reference-latch.md`). At tt it sets at 0.84 ms, and at fast_hot while VOUT is still rising.
-- The VREF-free path trips on a fast rise through the capacitance of its three hv PMOS diodes, which lifts `vfree` (`clamp-free-trip-cold.md`). At a standstill the leakers (`free_leak` and, more, `fall_pull`) bring `vfree` back down within milliseconds, and the path then holds VOUT only where the diodes' own current matches them. With the clamp's VREF held at 0 V and VOUT ramped from 0.9 to 1.6 V in 140 ms, the path takes 1 uA at 1.502 V at slow_cold, 1.441 V at tt and 1.323 V at fast_hot, and 23 uA within 6 mV above that. That level falls by about 3 mV/K.
+- The latch set 16 ms after the start, although VREF had settled within 0.1 ms. The detector compared a copy of the reference current in an hv NMOS (0.3/6 um) with the off-state leakage of an hv NMOS 88 um wide. At ss and 0 C both are picoamps or less, and the sink's own drain held most of the capacitance on `sense`, which rose at about 20 mV/ms. Because the threshold is set by the ratio of the two devices, widening both does not shorten the set.
+- The VREF-free path trips on a fast rise through the capacitance of its three hv PMOS diodes (`clamp-free-trip-cold.md`). At a standstill the leakers (`fall_pull` more than `free_leak`) bring `vfree` back down within milliseconds, and the path then holds VOUT only where the diodes' own current matches them. With the clamp's VREF held at 0 V and VOUT ramped from 0.9 to 1.6 V in 140 ms, the path takes 1 uA at 1.502 V at slow_cold, 1.441 V at tt and 1.323 V at fast_hot, and 23 uA within 6 mV above that.
 
-No bench before this one held VOUT at the chain's current for the milliseconds that the latch takes at slow_cold: `clamp_free` rises at 16 mV/us, the unreferenced `overvoltage` run lasts 2,000 cycles from 1.40 V, and `clamp_sag` and `clamp_burst_free` end within 1.2 ms.
+No earlier bench held VOUT at the chain's current for the milliseconds that the latch took at slow_cold: `clamp_free` rises at 16 mV/us, the unreferenced `overvoltage` run lasts 2,000 cycles from 1.40 V, and `clamp_sag` and `clamp_burst_free` end within 1.2 ms.
 
-## Attempts
+## Fix
 
-Each attempt ran copies of the decks that `signoff sim signoff/vetrel.toml cold_start` and `clamp_free` wrote, with the extracted clamp's netlist edited as described, plus the ramp deck above for the standstill level.
+The latch now sets while a -6 dBm start is still ramping VOUT, so that the drive capacitor holds drive below VOUT and the driver catches the rise.
 
-1. Detector on lv devices. With `det_in` and the 16 fingers of `det_sink` changed to sg13_lv_nmos at the same sizes, the latch set 34 us after the start at slow_cold and 32 us at tt, so the drive capacitor caught the rise, and VOUT peaked at 1.223 V and 1.210 V. But a DC sweep of the detector alone put the threshold at 0.174 to 0.182 V at slow_cold, below the 0.2 V of a stuck reference that `clamp_latch_stuck` must refuse, and above 0.45 V at fast_hot, where the latch never set and VOUT stayed at 1.333 V on the VREF-free path. With VREF at 0.37 V the lv input is near its threshold, so the detector drew 107, 280 and 668 nA at 1.08 V (slow_cold, tt, fast_hot) against 20 nA for the whole of detector and clamp at tt. With hv devices, the ratio that sets the threshold makes the current that lifts `sense` about 34 times the sink's leakage, and the sink's drain holds most of the capacitance on `sense`, so widening both devices together does not shorten the set (an estimate from the figures above, not a run).
-2. Capacitance on vfree to hold the trip level. Ideal capacitors from VOUT to vfree and from vfree to VSS slow the creep: 216 and 200 fF kept VOUT at or below 1.451 V at slow_cold, and 432 and 400 fF at or below 1.411 V. They also move the trip of `clamp_free`, which rests on the stack's capacitance against the leakers' pull: it fell to 1.201 V at tt and 1.230 V at fast_hot with 216 and 200 fF, and to 1.198 and 1.097 V with 432 and 400 fF, against 1.25 to 1.45 V. 108 and 100 fF gave 1.485 V at slow_cold and a trip of 1.207 V at tt, and 216 and 260 fF a trip of 1.585 V at slow_cold.
-3. A lower standstill level. The level's corner spread leaves no room: `clamp_cold` allows 10 nA at 1.08 V, and the base clamp already passes 8.2 nA there at fast_hot on the ramp deck. `free_leak` as an hv NMOS of 2/0.5 um with `fall_pull` 16 um long put the 1 uA level at 1.383 V at slow_cold, but 1.127 V at fast_hot, where the clamp then passed 103.7 nA at 1.08 V. The top diode as an lv PMOS gave 1.262 V at slow_cold and 302 nA at 1.08 V at fast_hot. A leaker 48 um long moved the level by 14 mV at slow_cold, because `fall_pull` leaks more than `free_leak`. In each variant the level fell by about 3 mV/K, while the window between the 1.44 V that slow_cold needs and the 1.32 V that fast_hot keeps allows about 1.7 mV/K.
+- The sink is an lv NMOS of 0.45/3 um, whose off-state leakage is thousands of times that of an hv device of its size, so `sense` carries only a few femtofarads. The input is an hv NMOS of 4.5/2 um on VREF. The two thresholds no longer cancel, and a DC sweep of the detector alone puts the set at VREF = 0.272 V at slow_cold, 0.282 V at tt, 0.284 V at fast_hot, 0.254 V at ss and 70 C and 0.299 V at ff and 0 C with VOUT at 0.8 V, and within 3 mV of that up to 1.5 V, between the stuck 0.2 V of `clamp_latch_stuck` and the 0.33 V of `clamp_latch_valid`.
+- The input copy draws about 19 nA at fast_hot. On `startup` at fast_hot, whose source gives 50 nA at VOUT = 1.0 V, that draw kept VOUT below the power-good threshold and PG never rose. An hv PMOS (`xdet_en`, 0.3/0.5 um) gated by `ok` now feeds the detector's mirror, so the detector turns off once `ok` is high, after `keepb_n` holds `okb` low. The clamp's idle draw at VOUT = 1.0 V is 0.65 nA at tt, against 1.38 nA without the switch.
+- The layout places the detector's PMOS above the sink and the set device, so `sense` is an 8 um track. With the same devices placed as before, a 40 um `sense` track held 12 fF to VSS and the peak at slow_cold was 1.4413 V instead of 1.3877 V (`signoff sim signoff/vetrel.toml cold_start --corner slow_cold` on each extraction, before the chain's current was taken from the record).
 
-The cell was not changed. `cold_start_stress` stays open in `signoff/pending` with its figure at slow_cold. Mending it needs a reference-valid detector that sets within tens of microseconds at ss and 0 C without a bias current, or a VREF-free level with a temperature coefficient of under 1.7 mV/K.
+Other sizes were run in copies of the cold-start and `clamp_cold` decks at slow_cold and fast_hot, with the earlier extracted netlist edited and the wire capacitance on `sense` set to 3 fF, before the layout was redrawn. A wider input sets the latch sooner and draws more while VREF sits at 0.2 V, where `clamp_cold` allows 10 nA at fast_hot (8.41 nA before the change): input 9/2 and sink 0.9/3 gave 1.370 V and 9.85 nA, input 6/2 and sink 0.6/3 gave 1.389 V and 9.41 nA, 4.5/2 and 0.45/3 gave 1.402 V and 9.14 nA, and 3/2 and 0.3/3 gave 1.422 V and 8.82 nA. Longer sinks lowered the threshold at fast_hot towards 0.2 V: with input 9/2 and sink 0.9/8, `sense` sat 15 mV up with VREF at 0.2 V and `clamp_cold` read 10.66 nA at fast_hot.
+
+With the latch set early, a fast start is caught by the amplifier's path below its regulation level, and the picoamp tail then slews drive up behind VOUT. In `clamp_step` at slow_cold, whose VOUT comes up on 400 nA, VOUT is at 0.977 V after 3 ms and within 1 mV of its level of 1.222 V only after 18.8 ms (a copy of that deck with drive saved). The step still waits until 45 ms.
+
+## Results
+
+`signoff sim signoff/vetrel.toml cold_start --corner tt,slow_cold,fast_hot` on the redrawn clamp:
+
+| Corner | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Latch set (ms) | 0.034 | 0.047 | 0.020 |
+| Peak VOUT and largest sg13_lv pair (V) | 1.2114 | 1.4004 | 1.1885 |
+| Time above 1.32 V (ms) | 0 | 3.44 | 0 |
+| VOUT at 40 ms (V) | 1.2114 | 1.2252 | 1.1885 |
+
+`cold_start` runs at the three signed-off corners only, because its chain currents are recorded there. Copies of its slow_cold and fast_hot decks at the ss, 70 C and ff, 0 C corners of `doc/records/crossings.toml` read a peak of 1.2158 and 1.1883 V, with the latch set after 33 and 31 us.
+
+The same run of the clamp and detector benches (`powergood`, `startup`, `board_ramp`, `board_hold`, `fast_ramp`, `idle`, `clamp_loop`, `clamp_cold`, `clamp_free`, `clamp_step`, `clamp_step34`, `clamp_burst`, `clamp_burst_free`, `clamp_sag`, `clamp_latch`) met every row at the three corners. `clamp_step34_catch`, open in `signoff/pending`, read 2.21, 2.56 and 2.71 us, against 2.21, 2.55 and 2.71 us before. `signoff run signoff/clamp.toml` passed (DRC, LVS, held shunt current).
+
+## Attempts that were not kept
+
+These ran in copies of the decks of `cold_start` and `clamp_free`, with the earlier extracted clamp's netlist edited, and in the ramp deck above.
+
+1. Detector on lv devices at the earlier sizes. The latch set after 34 us at slow_cold and VOUT peaked at 1.223 V, but the input at VREF = 0.37 V is near its threshold: the detector drew 107, 280 and 668 nA at 1.08 V (slow_cold, tt, fast_hot), the threshold fell to 0.174 V at slow_cold, and at fast_hot the latch never set.
+2. Capacitors on vfree to hold the trip level. Ideal capacitors of 216 fF from VOUT and 200 fF to VSS kept VOUT at or below 1.451 V at slow_cold, but moved the trip of `clamp_free` to 1.201 V at tt and 1.230 V at fast_hot, against 1.25 to 1.45 V.
+3. A lower standstill level of the VREF-free path. An hv leaker with `fall_pull` 16 um long put the 1 uA level at 1.383 V at slow_cold and 1.127 V at fast_hot, where the clamp then passed 103.7 nA at 1.08 V against the 10 nA of `clamp_cold`. The level falls by about 3 mV/K in every variant tried.
+
+The VREF-free path's standstill level is unchanged: if the reference never starts, a -6 dBm input holds VOUT near 1.50 V at slow_cold.
