@@ -15,7 +15,7 @@ Vetrel is a 920 MHz RF energy-harvesting front end for a battery-free sensor nod
 
 ## Results
 
-The figures below come from the clean-clone CI run `bash .ci/run` of commit faed996 on 2026-12-24 (`signoff run` on `signoff/chain.toml`, `signoff/clamp.toml` and `signoff/vetrel.toml`, exit 0). The chain and the whole design end SIGNOFF OPEN and the clamp SIGNOFF PASS. The run took 39.5 minutes on 8 cores and 223.6 CPU minutes (user time of `.ci/run`), while the records of `make crossings` and `make vout-mismatch` ran beside it on the same cores; the final CI run of the closing commit is named in its closing note. It ran 47 RF transients, counted from the decks in its run folders: 38 settled runs of 250 or 500 cycles with VOUT held (7 in `sensitivity`, 28 in `sens_search` and 3 that size the storage capacitor of `system`), 6 `overvoltage` runs of 2,000 cycles and 3 `system` runs of up to 2,000 cycles. It also ran 3 test-mode runs of 13.5 us with the tester clock at 25 MHz, about 13 CPU minutes each at tt. One RF cycle costs about 0.09 CPU s for tank, chain and test drive and 0.38 CPU s for the whole circuit (one core, tt, `doc/notes/rf-run-cost.md`).
+The figures below come from the clean-clone CI run `bash .ci/run` of commit a690182 on 2026-12-24 (`signoff run` on `signoff/chain.toml`, `signoff/clamp.toml` and `signoff/vetrel.toml`, exit 0). The chain and the whole design end SIGNOFF OPEN and the clamp SIGNOFF PASS. The run took 24.0 minutes on 8 cores and 172.1 CPU minutes (user time of `.ci/run`). It ran 47 RF transients, counted from the decks in its run folders: 38 settled runs of 250 or 500 cycles with VOUT held (7 in `sensitivity`, 28 in `sens_search` and 3 that size the storage capacitor of `system`), 6 `overvoltage` runs of 2,000 cycles and 3 `system` runs of up to 2,000 cycles. It also ran 3 test-mode runs of 13.5 us with the tester clock at 25 MHz, about 13 CPU minutes each at tt. One RF cycle costs about 0.09 CPU s for tank, chain and test drive and 0.38 CPU s for the whole circuit (one core, tt, `doc/notes/rf-run-cost.md`).
 
 The chain and the clamp are drawn, and every bench that uses either of them simulates its extracted netlist. signoff labels a figure "schematic" when any block of its run is a schematic, so the Netlist column says which drawn blocks a row ran on. The other blocks are not drawn. The Verilog-A model, the controller's bench and its flow are not built.
 
