@@ -1,23 +1,24 @@
 import pytest
 
-from vetrel.benches import overvoltage, system, system_test
+from vetrel import netlist
+from vetrel.benches import system, system_test
 
 
 def test_stress_takes_the_largest_magnitude_of_either_sign():
     pairs = [("a", "b"), ("c", "d")]
     values = {"high0": 1.2, "low0": -0.3, "high1": 0.4, "low1": -1.4}
-    assert overvoltage.stress(values, pairs) == (pytest.approx(1.4), ("c", "d"))
+    assert netlist.stress(values, pairs) == (pytest.approx(1.4), ("c", "d"))
 
 
 def test_stress_in_both_orders():
     pairs = [("a", "b"), ("c", "d")]
     values = {"high0": 0.4, "low0": -1.4, "high1": 1.2, "low1": -0.3}
-    assert overvoltage.stress(values, pairs) == (pytest.approx(1.4), ("a", "b"))
+    assert netlist.stress(values, pairs) == (pytest.approx(1.4), ("a", "b"))
 
 
 def test_stress_with_a_missing_measure_fails():
     with pytest.raises(KeyError):
-        overvoltage.stress({"high0": 1.0}, [("a", "b")])
+        netlist.stress({"high0": 1.0}, [("a", "b")])
 
 
 def test_storage_capacitor_known_answer():

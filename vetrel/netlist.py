@@ -75,3 +75,31 @@ def terminal_pairs(found):
             if first != second:
                 pairs.add(tuple(sorted((first, second))))
     return sorted(pairs)
+
+
+def watched_pairs(library, lines):
+    """Terminal pairs of the sg13_lv devices below the subcircuit instances among a deck's lines."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[-1] in library:
+            found += devices(library, words[-1], words[1:-1], words[0])
+    if not found:
+        raise ValueError("no sg13_lv device was found to watch")
+    return terminal_pairs(found)
+
+
+def pair_measures(pairs):
+    """ngspice control lines that print the highest and lowest voltage across each pair as highN and lowN."""
+    lines = []
+    for index, (first, second) in enumerate(pairs):
+        difference = f"v({second})" if first == "0" else f"v({first})-v({second})"
+        lines += [f"let pair = {difference}", "let high = vecmax(pair)", "let low = vecmin(pair)",
+                  f"echo high{index} = $&high", f"echo low{index} = $&low"]
+    return lines
+
+
+def stress(values, pairs):
+    """Largest magnitude across any watched pair, with the pair that set it."""
+    worst = max(range(len(pairs)), key=lambda index: max(values[f"high{index}"], -values[f"low{index}"]))
+    return max(values[f"high{worst}"], -values[f"low{worst}"]), pairs[worst]

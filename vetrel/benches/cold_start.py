@@ -8,7 +8,6 @@ import os
 from pathlib import Path
 
 from .. import decks, netlist, ngspice, raw
-from .overvoltage import stress
 
 # Current of tank, chain and test drive into a held VOUT at -6 dBm (A), trim code of most RFIN swing at 1.0 V,
 # from doc/records/chain_6dbm.txt (make chain-6dbm). Below 1.1 V, where the held runs at slow_cold stop on 'timestep
@@ -43,14 +42,7 @@ def chain_source(corner):
 
 def lv_pairs(signoff):
     library = netlist.subcircuits(Path(signoff["SIGNOFF_NETLIST"]).read_text())
-    found = []
-    for line in BODY:
-        words = line.split()
-        if words[-1] in library:
-            found += netlist.devices(library, words[-1], words[1:-1], words[0])
-    if not found:
-        raise ngspice.SimulationError("no sg13_lv device was found to watch")
-    return netlist.terminal_pairs(found)
+    return netlist.watched_pairs(library, BODY)
 
 
 def deck(signoff, corner, pairs):
@@ -65,11 +57,7 @@ def deck(signoff, corner, pairs):
     watched = sorted({node for pair in pairs for node in pair if node != "0"} | {"vout", "xclamp.ok"})
     lines += [".control", "set num_threads=1", "save " + " ".join(f"v({node})" for node in watched) + " i(vsense_clamp)",
               "run", "set filetype=ascii", "write cold_start.raw v(vout) v(xclamp.ok)"]
-    for index, (first, second) in enumerate(pairs):
-        difference = f"v({second})" if first == "0" else f"v({first})-v({second})"
-        lines += [f"let pair = {difference}", "let high = vecmax(pair)", "let low = vecmin(pair)",
-                  f"echo high{index} = $&high", f"echo low{index} = $&low"]
-    lines += [".endc", ".end"]
+    lines += netlist.pair_measures(pairs) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -93,7 +81,7 @@ def main():
     wanted = ["vout_peak", "vout_late", "vout_end", "shunt_end"]
     wanted += [f"{kind}{index}" for index in range(len(pairs)) for kind in ("high", "low")]
     values = ngspice.run(deck(signoff, corner, pairs), signoff["SIGNOFF_DIR"], "cold_start", wanted, minutes=30)
-    worst, pair = stress(values, pairs)
+    worst, pair = netlist.stress(values, pairs)
     drift = values["vout_end"] - values["vout_late"]
     if abs(drift) > SETTLED_VOLTS:
         raise ngspice.SimulationError(f"VOUT still moves by {drift * 1e3:.2f} mV over the last 5 ms")

@@ -34,14 +34,7 @@ def circuit(code):
 
 def lv_pairs(signoff, code):
     library = netlist.subcircuits(Path(signoff["SIGNOFF_NETLIST"]).read_text())
-    found = []
-    for line in circuit(code)[0]:
-        words = line.split()
-        if words[-1] in library:
-            found += netlist.devices(library, words[-1], words[1:-1], words[0])
-    if not found:
-        raise ngspice.SimulationError("no sg13_lv device was found to watch")
-    return netlist.terminal_pairs(found)
+    return netlist.watched_pairs(library, circuit(code)[0])
 
 
 def charged(signoff, folder, name, code):
@@ -87,25 +80,15 @@ def deck(signoff, code, pairs, state, presets=(), charging=False):
               f".meas tran esd_peak max {ESD_CURRENT} from={START:.6e} to={end:.6e}"]
     watched = sorted({node for pair in pairs for node in pair if node != "0"} | {"vout", "rfin"})
     lines += [".control", "save " + " ".join(f"v({node})" for node in watched) + f" {ESD_CURRENT}", "run"]
-    for index, (first, second) in enumerate(pairs):
-        difference = f"v({second})" if first == "0" else f"v({first})-v({second})"
-        lines += [f"let pair = {difference}", f"let high = vecmax(pair)", f"let low = vecmin(pair)",
-                  f"echo high{index} = $&high", f"echo low{index} = $&low"]
-    lines += [".endc", ".end"]
+    lines += netlist.pair_measures(pairs) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def stress(values, pairs):
-    """Largest magnitude across any watched pair, with the pair that set it."""
-    worst = max(range(len(pairs)), key=lambda index: max(values[f"high{index}"], -values[f"low{index}"]))
-    return max(values[f"high{worst}"], -values[f"low{worst}"]), pairs[worst]
 
 
 def arrival(signoff, folder, name, code, pairs, state, presets=(), charging=False):
     wanted = ["vout_max", "vout_peak", "vout_min", "vout_start", "vout_end", "rfin_max", "rfin_min", "esd_peak"]
     wanted += [f"{kind}{index}" for index in range(len(pairs)) for kind in ("high", "low")]
     values = ngspice.run(deck(signoff, code, pairs, state, presets, charging), folder, name, wanted, minutes=80)
-    worst, pair = stress(values, pairs)
+    worst, pair = netlist.stress(values, pairs)
     if values["vout_peak"] > worst:
         worst, pair = values["vout_peak"], ("vout", "0")
     slope = (values["vout_end"] - values["vout_start"]) / ((SETTLED_CYCLES - 50) * rf.PERIOD) * 1e-3
