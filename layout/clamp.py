@@ -291,8 +291,9 @@ if sorted(placed) != sorted(DEVICES):
     raise SystemExit(f"clamp.py: devices placed and listed differ: {' '.join(sorted(set(placed) ^ set(DEVICES)))}")
 
 # place each row left to right, with wider gaps between oxides and between wells
-# A top-row device named in ALIGN starts no further left than its bottom-row partner, so that the
-# detector's mirror sits above the sink and the set device and sense stays a short track.
+# A top-row device named in ALIGN is moved right to within about a device margin (under 1 um) of its
+# bottom-row partner's left edge, so that the detector's mirror sits above the sink and the set device
+# and sense stays a short track.
 ALIGN = {"det_en": "set"}
 for row in (bottom_row, top_row):
     x = 0.0
